@@ -1,0 +1,125 @@
+didwake limiter: storage node under a {pin_dbm} dBm tone, from 0 V and from the knee
+.include ip/didwake.spice
+.include benches/fixture.spice
+
+.param pin_dbm=0
+.param ftone=915e6
+.param tune3=0 tune2=0 tune1=0 tune0=0
+.param vknee=1.25
+.param hold=0
+
+* RF SOURCE
+* 50 ohm source in the fixture, 20 ns envelope edge. Vac carries the AC stimulus
+* for the code search.
+Brf tone 0 V={sqrt(8*50*1e-3*pow(10,pin_dbm/10))*min(time/20n,1)*sin(2*pi*ftone*time)}
+Vac src tone dc 0 ac 1
+Xfix src RFIN RFX 0 dw_fixture
+
+* HOST
+* PD low, TRIM at the middle code 4, TUNE from the code search
+Vdd vdd 0 {vdd}
+Vpd pd_drive 0 0
+Rpd pd_drive PD 1k
+Vtune3 tune3_drive 0 {tune3*vdd}
+Rtune3 tune3_drive TUNE3 1k
+Vtune2 tune2_drive 0 {tune2*vdd}
+Rtune2 tune2_drive TUNE2 1k
+Vtune1 tune1_drive 0 {tune1*vdd}
+Rtune1 tune1_drive TUNE1 1k
+Vtune0 tune0_drive 0 {tune0*vdd}
+Rtune0 tune0_drive TUNE0 1k
+Vtrim2 trim2_drive 0 {vdd}
+Rtrim2 trim2_drive TRIM2 1k
+Vtrim1 trim1_drive 0 0
+Rtrim1 trim1_drive TRIM1 1k
+Vtrim0 trim0_drive 0 0
+Rtrim0 trim0_drive TRIM0 1k
+
+* DUT
+Xdut RFIN RFX VSTORE WAKE PD TUNE3 TUNE2 TUNE1 TUNE0 TRIM2 TRIM1 TRIM0 vdd 0 didwake
+Xload_p wake_b WAKE vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+Xload_n wake_b WAKE 0 0 sg13_lv_nmos w=0.15u l=0.13u
+
+* KNEE START
+* With hold set, the operating point has VSTORE at vknee, LIM and the stack
+* settled there, and the switch opens 1 ns into the run.
+Vknee knee_drive 0 {vknee}
+Vhold hold_ctl 0 pwl(0 {hold} 1n {hold} 1.1n 0)
+Shold knee_drive VSTORE hold_ctl 0 swhold
+.model swhold sw vt=0.5 vh=0.1 ron=1k roff=1e15
+
+* TUNING CODE
+.include benches/nearest_code.spice
+
+.save v(VSTORE) v(RFX) v(xdut.xrect.a1) v(xdut.xrect.o1) v(xdut.xrect.a16) v(xdut.xrect.o15) i(Vknee)
+
+.control
+set num_threads=1
+
+* KNEE
+* The knee is where the limiter sinks 10 nA above the load at 1.0 V. The sweep
+* runs to 1.8 V because at ss_cold no knee was found below 1.5 V.
+alterparam hold = 1
+reset
+dc Vknee 1.0 1.8 0.005
+let isink = -i(Vknee)
+let iload = isink[0]
+let ilimit = isink - iload
+meas dc knee_v when ilimit=1e-8
+meas dc i_sink_110_na find isink at=1.1
+meas dc i_sink_145_ua find isink at=1.45
+let i_sink_110_na = i_sink_110_na*1e9
+let i_sink_145_ua = i_sink_145_ua*1e6
+print i_sink_110_na i_sink_145_ua
+set knee = "$&knee_v"
+destroy
+
+* FROM 0 V
+* 3 us of RF per run, because the macro takes about 75 s per simulated us at tt.
+alterparam hold = 0
+reset
+tran 50p 3u 0 50p
+meas tran vmax_zero max v(VSTORE)
+meas tran vend_zero avg v(VSTORE) from=2.5u to=3u
+meas tran rfx_zero max v(RFX)
+meas tran rfx_zero_min min v(RFX)
+let dev_zero = vecmax(abs(v(RFX) - v(xdut.xrect.a1)))
+let dev_zero = max(dev_zero, vecmax(abs(v(RFX) - v(xdut.xrect.a16))))
+let dev_zero = max(dev_zero, vecmax(abs(v(xdut.xrect.a1) - v(xdut.xrect.o1))))
+let dev_zero = max(dev_zero, vecmax(abs(v(xdut.xrect.a1))))
+let dev_zero = max(dev_zero, vecmax(abs(v(xdut.xrect.a16) - v(xdut.xrect.o15))))
+let dev_zero = max(dev_zero, vecmax(abs(v(xdut.xrect.a16) - v(VSTORE))))
+let dev_zero = max(dev_zero, vecmax(abs(v(RFX) - v(VSTORE))))
+set vmax_zero = "$&vmax_zero"
+set rfx_zero = "$&rfx_zero"
+set rfx_zero_min = "$&rfx_zero_min"
+set dev_zero = "$&dev_zero"
+destroy
+
+* FROM THE KNEE
+alterparam hold = 1
+alterparam vknee = $knee
+reset
+tran 50p 3u 0 50p
+meas tran vmax_knee max v(VSTORE) from=1n
+meas tran vend_knee avg v(VSTORE) from=2.5u to=3u
+meas tran vtop_knee max v(VSTORE) from=2u to=3u
+meas tran vbot_knee min v(VSTORE) from=2u to=3u
+meas tran rfx_knee max v(RFX)
+meas tran rfx_knee_min min v(RFX)
+let dev_knee = vecmax(abs(v(RFX) - v(xdut.xrect.a1)))
+let dev_knee = max(dev_knee, vecmax(abs(v(RFX) - v(xdut.xrect.a16))))
+let dev_knee = max(dev_knee, vecmax(abs(v(xdut.xrect.a1) - v(xdut.xrect.o1))))
+let dev_knee = max(dev_knee, vecmax(abs(v(xdut.xrect.a1))))
+let dev_knee = max(dev_knee, vecmax(abs(v(xdut.xrect.a16) - v(xdut.xrect.o15))))
+let dev_knee = max(dev_knee, vecmax(abs(v(xdut.xrect.a16) - v(VSTORE))))
+let dev_knee = max(dev_knee, vecmax(abs(v(RFX) - v(VSTORE))))
+
+* FIGURES
+let vstore_max_v = max($vmax_zero, vmax_knee)
+let vstore_pp_mv = (vtop_knee - vbot_knee)*1000
+let rfx_peak_v = max(max($rfx_zero, -$rfx_zero_min), max(rfx_knee, -rfx_knee_min))
+let vdev_max_v = max($dev_zero, dev_knee)
+print vstore_max_v vstore_pp_mv rfx_peak_v vdev_max_v
+.endc
+.end

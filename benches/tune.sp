@@ -1,0 +1,88 @@
+tune: input resonance at every tuning code
+.include ip/didwake.spice
+.include benches/fixture.spice
+
+.param vdd=1.2
+.param bit3=0 bit2=0 bit1=0 bit0=0
+
+* SOURCE AND FIXTURE
+Vrf src 0 dc 0 ac 1
+Xfixture src rfin rfx 0 dw_fixture
+Xdut rfin rfx vstore wake pd tune3 tune2 tune1 tune0 trim2 trim1 trim0 vdd 0 didwake
+
+* HOST SUPPLY AND LEVELS
+* detector armed at the middle trim code 4
+Vvdd vdd 0 {vdd}
+Vpd pd_drive 0 0
+Rpd pd_drive pd 1k
+Vtrim2 trim2_drive 0 {vdd}
+Rtrim2 trim2_drive trim2 1k
+Vtrim1 trim1_drive 0 0
+Rtrim1 trim1_drive trim1 1k
+Vtrim0 trim0_drive 0 0
+Rtrim0 trim0_drive trim0 1k
+Vtune3 tune3_drive 0 {vdd*bit3}
+Rtune3 tune3_drive tune3 1k
+Vtune2 tune2_drive 0 {vdd*bit2}
+Rtune2 tune2_drive tune2 1k
+Vtune1 tune1_drive 0 {vdd*bit1}
+Rtune1 tune1_drive tune1 1k
+Vtune0 tune0_drive 0 {vdd*bit0}
+Rtune0 tune0_drive tune0 1k
+
+.control
+set num_threads=1
+save v(rfx)
+let fres = vector(16)
+let code = 0
+
+* CODE SWEEP
+* The resonance is the peak of |V(RFX)|, found where its slope against frequency crosses
+* zero, so the 1 MHz grid is interpolated.
+while code < 16
+  let b3 = floor(code/8)
+  let b2 = floor(code/4) - 2*b3
+  let b1 = floor(code/2) - 4*b3 - 2*b2
+  let b0 = code - 8*b3 - 4*b2 - 2*b1
+  alterparam bit3 = $&b3
+  alterparam bit2 = $&b2
+  alterparam bit1 = $&b1
+  alterparam bit0 = $&b0
+  reset
+  ac lin 701 650meg 1350meg
+  let slope = deriv(mag(v(rfx)))
+  meas ac fpeak when slope=0 fall=1
+  set index = $&code
+  let fres[$index] = fpeak/1e6
+  let fnow = fpeak/1e6
+  echo f_code{$index}_mhz = $&fnow
+  destroy ac1
+  let code = code + 1
+end
+
+* FIGURES
+let f_low_mhz = vecmin(fres)
+let f_high_mhz = vecmax(fres)
+let monotonic = 1
+let code = 1
+while code < 16
+  if fres[code] >= fres[code - 1]
+    let monotonic = 0
+  end
+  let code = code + 1
+end
+let distance = abs(fres - 915)
+let code = 0
+let code_915 = 0
+while code < 16
+  if distance[code] < distance[code_915]
+    let code_915 = code
+  end
+  let code = code + 1
+end
+echo f_low_mhz = $&f_low_mhz
+echo f_high_mhz = $&f_high_mhz
+echo monotonic = $&monotonic
+echo code_915 = $&code_915
+.endc
+.end
