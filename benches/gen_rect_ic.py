@@ -4,7 +4,7 @@
 import sys
 
 STAGES = 16
-PREFIX = "xdw.xrect"
+PREFIX = "xdut.xrect"
 
 
 def main():

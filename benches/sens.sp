@@ -36,7 +36,7 @@ Rtr1 tr1s TRIM1 1k
 Rtr0 tr0s TRIM0 1k
 
 * DUT
-Xdw RFIN RFX VSTORE WAKE PD TUNE3 TUNE2 TUNE1 TUNE0 TRIM2 TRIM1 TRIM0 vdd 0 didwake
+Xdut RFIN RFX VSTORE WAKE PD TUNE3 TUNE2 TUNE1 TUNE0 TRIM2 TRIM1 TRIM0 vdd 0 didwake
 Cwake WAKE 0 10f
 
 * START

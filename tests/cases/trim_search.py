@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Run the nearest-code search of benches/trim.sp on the known answers in tests/cases/trim_*.case."""
+"""Run the nearest-code search of benches/trim_search.spice on the known answers in tests/cases/trim_*.case."""
 import pathlib
 import re
 import subprocess
@@ -7,7 +7,7 @@ import sys
 import tempfile
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
-BENCH = ROOT / "benches" / "trim.sp"
+BENCH = ROOT / "benches" / "trim_search.spice"
 
 
 def search_block():
