@@ -83,6 +83,8 @@ set vth_corner = "$&vth_v"
 destroy
 
 * TONE FROM JUST BELOW THE TRIP
+* The detector's stack settles on nA, so WAKE follows the crossing by 20 to 30 us
+* at tt and the tone runs for 40 us.
 let b2 = floor(trim_code/4)
 let b1 = floor(trim_code/2) - 2*b2
 let b0 = trim_code - 4*b2 - 2*b1
@@ -96,12 +98,12 @@ alterparam rfon = 1
 alterparam pdon = 1
 reset
 save v(VSTORE) v(WAKE) v(vdd) v(PD)
-tran 50p 16u 0 50p
+tran 50p 40u 0 50p
 meas tran vstore_start_v find v(VSTORE) at=25n
 meas tran vhost_v avg v(vdd) from=0 to=1u
 meas tran wake_peak_v max v(WAKE)
-meas tran wake_end_v avg v(WAKE) from=15u to=16u
-meas tran pd_end_v avg v(PD) from=15u to=16u
+meas tran wake_end_v avg v(WAKE) from=39u to=40u
+meas tran pd_end_v avg v(PD) from=39u to=40u
 meas tran vstore_peak_v max v(VSTORE)
 let t_wake_us = -1
 let twake = -1

@@ -57,13 +57,13 @@ Xcl VSTORE LIM cap_cmim w=10u l=10u
 * INPUT STAGE
 Xsa y n1 VSTORE VSTORE sg13_lv_pmos w=10u l=0.5u ng=2      ; starved pull-up, one stack current
 Xmi y x VSS VSS sg13_lv_nmos w=0.15u l=3u                ; long input device sets X at the trip
-Xcy VSTORE y cap_cmim w=2u l=2u
+Xcy VSTORE y cap_cmim w=1u l=1u
 
 * OUTPUT STAGE
-Xpm p n1 VSTORE VSTORE sg13_lv_pmos w=5u l=0.5u           ; half a stack current
+Xpm p n1 VSTORE VSTORE sg13_lv_pmos w=20u l=0.5u ng=4      ; two stack currents, drawn only while DET moves
 Xpc DET y p VSTORE sg13_lv_pmos w=0.3u l=0.5u
 Xno DET y VSS VSS sg13_lv_nmos w=0.3u l=1u
-Xcd DET VSS cap_cmim w=3u l=3u
+Xcd DET VSS cap_cmim w=1.5u l=1.5u
 
 * HYSTERESIS
 * The nMOS leakage wins over the pMOS mirrors below 0.5 V, so the feedback path
