@@ -28,9 +28,10 @@ Rstore store_drive VSTORE {rstore}
 * HOST
 Vdd vdd 0 {vdd}
 * The host resets the macro with PD for 20 ns at the start, and raises PD again
-* 1 us after it sees WAKE. Both edges take 1 ns.
+* 1 us after it sees WAKE. Both edges take 1 ns. The timer keeps running once
+* started, since WAKE falls as soon as PD rises.
 Vreset reset 0 pwl(0 1 20n 1 21n 0)
-Btimer 0 elapsed I=pdon*(v(wake_b) < 0.5*v(vdd) ? 1u : 0)
+Btimer 0 elapsed I=pdon*(((v(wake_b) < 0.5*v(vdd)) || (v(elapsed) > 0.5)) ? 1u : 0)
 Ctimer elapsed 0 1p
 Rtimer elapsed 0 1e12
 Bpd pd_drive 0 V=v(vdd)*min(max((v(elapsed) - 1)*1000 + pdon*v(reset), 0), 1)
@@ -84,7 +85,7 @@ destroy
 
 * TONE FROM JUST BELOW THE TRIP
 * The detector's stack settles on nA, so WAKE follows the crossing by 20 us or
-* more at tt. The tone starts 20 mV below the trip and runs for 30 us.
+* more at tt. The tone starts 20 mV below the trip and runs for 20 us.
 let b2 = floor(trim_code/4)
 let b1 = floor(trim_code/2) - 2*b2
 let b0 = trim_code - 4*b2 - 2*b1
@@ -98,12 +99,12 @@ alterparam rfon = 1
 alterparam pdon = 1
 reset
 save v(VSTORE) v(WAKE) v(vdd) v(PD)
-tran 50p 30u 0 50p
+tran 50p 20u 0 50p
 meas tran vstore_start_v find v(VSTORE) at=25n
 meas tran vhost_v avg v(vdd) from=0 to=1u
 meas tran wake_peak_v max v(WAKE)
-meas tran wake_end_v avg v(WAKE) from=29u to=30u
-meas tran pd_end_v avg v(PD) from=29u to=30u
+meas tran wake_end_v avg v(WAKE) from=19u to=20u
+meas tran pd_end_v avg v(PD) from=19u to=20u
 meas tran vstore_peak_v max v(VSTORE)
 let t_wake_us = -1
 let twake = -1

@@ -71,7 +71,7 @@ column names the bench or run of this project that covers the finding today.
        from 0 V could take 5 to 38 minutes.
      - serious
      - ``sens`` starts just below 1.1 V on the loaded-law node distribution and extrapolates a
-       still-moving figure, never above its last window when it falls. ``whole`` starts 30 mV
+       still-moving figure, never above its last window when it falls. ``whole`` starts 20 mV
        below the trip. Seconds per simulated us are measured.
      - ``sens`` prints its end slope and last window. The README records the seconds per
        simulated us of the sens transient and the wall time of the whole CI run.
