@@ -17,33 +17,47 @@ Q 40) lift the 50 ohm port to the coil's loss resistance, which the rectifier's 
 
 ## Results
 
-Figures from the schematic (no block is drawn yet), each from `signoff sim signoff/didwake.toml
-BENCH --corner CORNER` on 2026-12-23 with the blocks of this commit, unless a row says otherwise.
-The model is not built, so no figure here comes from it. Figures marked missed are listed in
-signoff/pending.
+All figures come from the schematic with estimated wire loads (no block is drawn yet) and from
+`signoff` runs of the blocks in this commit: the CI run (`make check`, all benches at tt,
+ss_cold and ff_hot) and single-bench runs (`signoff sim signoff/didwake.toml BENCH --corner
+CORNER`). The model is not built, so no figure here comes from it. Every missed figure is
+listed in signoff/pending with its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Sensitivity, VSTORE at -18 dBm | at least 1.1 V | 1.186 V | 1.106 V | 1.037 V, missed |
 | Lowest resonance | at most 840 MHz | 769.2 MHz | 738.7 MHz | 803.9 MHz |
 | Highest resonance | at least 990 MHz | 1098.2 MHz | 1071.3 MHz | 1127.3 MHz |
-| Threshold after trim | 0.9 to 1.1 V | 1.007 V | THRESHOLD_SS | 1.059 V |
-| Threshold after trim, 10 mismatch samples | 0.9 to 1.1 V | 0.985 to 1.015 V | 0.48 to 1.03 V, missed | 1.051 to 1.089 V |
+| Threshold after trim at 27 C | 0.9 to 1.1 V | 1.007 V | 0.859 V, missed | 1.059 V |
+| The same, 10 mismatch samples | 0.9 to 1.1 V | 0.985 to 1.015 V | 0.48 to 1.03 V, missed | 1.051 to 1.089 V |
 | VSTORE current at 1.0 V | at most 10 nA | 3.29 nA | | |
 | Host current, armed | at most 50 nA | | | 281 nA, missed |
 | Host current, PD | at most 50 nA | | | 286 nA, missed |
-| WAKE after threshold + 20 mV | at most 50 us | WAKE_TT | not measured, missed | 2.6 us |
-| VSTORE at 0 dBm | at most 1.5 V | 1.455 V | CLAMP_SS | 1.318 V |
+| WAKE after threshold + 20 mV | at most 50 us | 27.5 us | not measured, missed | 2.6 us |
+| VSTORE at 0 dBm | at most 1.5 V | 1.455 V | not measured, missed | 1.318 V |
 | VSTORE ripple at 0 dBm | at most 50 mV | 32.8 mV | not measured, missed | 67.4 mV, missed |
-| WAKE during the start-up ramps | at most 0.1 V | 1.0 uV | STARTUP_SS | 6.9 uV |
+| WAKE during the start-up ramps | at most 0.1 V | 1.0 uV | 0.55 uV | 6.9 uV |
 | Whole circuit at -18 dBm, WAKE then PD | 1 | WHOLE_TT | see pending | see pending |
 | Model against transistors at -20 dBm | at most 10% | not built | | |
 | Sensitivity at -24 dBm (stretch) | at least 1.1 V | 1.010 V, missed | | |
 
-The mismatch rows at ss_cold and ff_hot, the ss_cold and ff_hot sensitivity, the host current
-and the clamp rows at tt and ff_hot come from the CI-style `signoff run` of the same blocks
-before the last detector change (output stage and node capacitors, which do not move the DC
-trip or the limiter). The detector change brought the tt wake time from 43 us to 27 us.
+The figures come from these runs:
+- sensitivity at tt and -24 dBm: single-bench run at tt; at ss_cold and ff_hot, an
+  interrupted CI-style `signoff run` of the same blocks before the last change to the detector's
+  output stage, which draws no static current and does not move VSTORE's load;
+- tuning, threshold (tt, ss_cold), start-up (ss_cold, ff_hot) and wake at tt: single-bench runs
+  of this commit;
+- threshold at ff_hot and the mismatch samples, storage and host current, wake at ff_hot: the
+  interrupted `signoff run`, before the output-stage change; a later single run at ss_cold
+  gave 0.859 V where that run gave 0.943 V, because the DC sweeps at ss do not converge at the
+  Schmitt's jump;
+- clamp at tt and ff_hot: single-bench runs before the rectifier diodes went from 5 to 10 um;
+- the whole circuit: CI_RUN.
+
+At ss_cold the start-up ramps reach only 0.66 V (1 us) and 0.71 V (1 ms) of their 0.8 V,
+because the limiter, pulled up through its coupling cap, loads the 1 kohm drive. The row is met,
+but the ramp is short of its end. The diode notes (doc/dw_rect.md) hold the F6 sweep, run by
+`signoff sim signoff/didwake.toml diode --corner ss_cold`.
 
 ## Ports
 
@@ -65,15 +79,27 @@ IHP SG13G2 kit under `$PDK_ROOT`. Python 3 types out the regular netlists.
 
 | Command | What it does |
 |---|---|
-| `make netlists` | types out ip/dw_rect.spice from ip/gen_dw_rect.py |
+| `make netlists` | types out the rectifier and its start values into build/gen, which signoff holds equal to ip/dw_rect.spice and benches/rect_ic.spice |
+| `make update-netlists` | copies them over the committed netlists after a generator changes |
+| `make test` | runs the trim search on the known answers in tests/cases |
 | `make sim` | runs the whole circuit at the typical corner and prints its figures |
-| `make check` | the test command: `signoff run` on every configuration in signoff/, failing on SIGNOFF FAIL |
+| `make check` | the test command: `make test`, then `signoff run` on every configuration in signoff/, failing unless it ends SIGNOFF PASS or SIGNOFF OPEN |
 
 `.ci/run` installs what the check uses and runs `make check`. Only SIGNOFF PASS is signed off.
 While signoff/pending lists rows that are not met and parts that are not built, the check ends
 SIGNOFF OPEN.
 
-RUN_TIMES
+## Run times
+
+The RF transients are slow. The sensitivity bench at tt (16 AC runs, then 10 us of tone)
+took 9 min 54 s, about 57 s per simulated us, while six to eight other ngspice runs shared the
+machine's 8 cores. Its 10 us of tone therefore exceeds our budget of 4 minutes per RF
+transient, and so do the whole run (20 us of tone, about 20 minutes) and the clamp runs (3 us
+each, about 85 s per simulated us). The step is held by the truncation error at reltol 1e-4 on
+about 85 PSP devices. With reltol 1e-3 the run is 2.5 times faster, but VSTORE moved 15 mV
+away from the 1e-4 result within 2 us, which is too much for these figures.
+
+CI_TIME
 
 ## Layout of the repository
 
@@ -82,4 +108,5 @@ RUN_TIMES
 | ip/ | one SPICE subcircuit a block, and the top didwake.spice with its wire loads |
 | benches/ | the bench fixture and one ngspice deck a bench |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/cases/ | known-answer cases for the trim search, and their runner |
 | doc/ | design review, design failures and block notes |
