@@ -25,34 +25,37 @@ listed in signoff/pending with its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Sensitivity, VSTORE at -18 dBm | at least 1.1 V | 1.186 V | 1.106 V | 1.037 V, missed |
+| Sensitivity, VSTORE at -18 dBm | at least 1.1 V | 1.185 V | not measured, missed | 1.037 V, missed |
 | Lowest resonance | at most 840 MHz | 769.2 MHz | 738.7 MHz | 803.9 MHz |
 | Highest resonance | at least 990 MHz | 1098.2 MHz | 1071.3 MHz | 1127.3 MHz |
-| Threshold after trim at 27 C | 0.9 to 1.1 V | 1.007 V | 0.859 V, missed | 1.059 V |
-| The same, 10 mismatch samples | 0.9 to 1.1 V | 0.985 to 1.015 V | 0.48 to 1.03 V, missed | 1.051 to 1.089 V |
+| Threshold after trim at 27 C | 0.9 to 1.1 V | 1.009 V | 0.859 V, missed | 1.073 V |
+| The same, 10 mismatch samples | 0.9 to 1.1 V | 0.983 to 1.015 V | 0.585 to 1.013 V, missed | 1.037 to 1.079 V |
 | VSTORE current at 1.0 V | at most 10 nA | 3.29 nA | | |
 | Host current, armed | at most 50 nA | | | 281 nA, missed |
 | Host current, PD | at most 50 nA | | | 286 nA, missed |
-| WAKE after threshold + 20 mV | at most 50 us | 27.5 us | not measured, missed | 2.6 us |
+| WAKE after threshold + 20 mV | at most 50 us | 27.5 us | not measured, missed | 2.2 us |
 | VSTORE at 0 dBm | at most 1.5 V | 1.455 V | not measured, missed | 1.318 V |
 | VSTORE ripple at 0 dBm | at most 50 mV | 32.8 mV | not measured, missed | 67.4 mV, missed |
 | WAKE during the start-up ramps | at most 0.1 V | 1.0 uV | 0.55 uV | 6.9 uV |
-| Whole circuit at -18 dBm, WAKE then PD | 1 | WHOLE_TT | see pending | see pending |
+| Whole circuit at -18 dBm, WAKE then PD | 1 | 0, missed (bench fault) | 0, missed | 0, missed |
 | Model against transistors at -20 dBm | at most 10% | not built | | |
 | Sensitivity at -24 dBm (stretch) | at least 1.1 V | 1.010 V, missed | | |
 
-The figures come from these runs:
-- sensitivity at tt and -24 dBm: single-bench run at tt; at ss_cold and ff_hot, an
-  interrupted CI-style `signoff run` of the same blocks before the last change to the detector's
-  output stage, which draws no static current and does not move VSTORE's load;
-- tuning, threshold (tt, ss_cold), start-up (ss_cold, ff_hot) and wake at tt: single-bench runs
-  of this commit;
-- threshold at ff_hot and the mismatch samples, storage and host current, wake at ff_hot: the
-  interrupted `signoff run`, before the output-stage change; a later single run at ss_cold
-  gave 0.859 V where that run gave 0.943 V, because the DC sweeps at ss do not converge at the
-  Schmitt's jump;
-- clamp at tt and ff_hot: single-bench runs before the rectifier diodes went from 5 to 10 um;
-- the whole circuit: CI_RUN.
+The figures come from the CI run of this commit (`.ci/run` on a clean clone), except these:
+- sensitivity at -24 dBm: a single-bench run at tt before the last change to the detector's
+  output stage, which draws no static current;
+- start-up: single-bench runs of this commit;
+- the whole circuit at tt: in the CI run the bench's own host model held PD high from the
+  operating point on, so it reads 0; a single run before that timer change (30 us of tone)
+  saw WAKE rise at 14.0 us after the tone started from 0.99 V on VSTORE, and PD then
+  clear it, but that run's PD timer stopped at 0.9 V and its wake_ok read 0 too;
+- clamp at tt and ff_hot: single-bench runs before the rectifier diodes went from 5 to 10 um,
+  because the CI run voids the clamp bench at ss_cold and so prints no row figure.
+
+In the CI run the sensitivity bench at ss_cold stopped in its code search (the operating point
+at code 13 failed with VSTORE held at 1.08 V). An earlier run of the same blocks, before the
+output-stage change, read 1.106 V there. The threshold at ss_cold comes from DC sweeps that do
+not converge at the Schmitt's jump, and the same earlier run read 0.943 V.
 
 At ss_cold the start-up ramps reach only 0.66 V (1 us) and 0.71 V (1 ms) of their 0.8 V,
 because the limiter, pulled up through its coupling cap, loads the 1 kohm drive. The row is met,
