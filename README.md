@@ -41,7 +41,8 @@ listed in signoff/pending with its reason.
 | Model against transistors at -20 dBm | at most 10% | not built | | |
 | Sensitivity at -24 dBm (stretch) | at least 1.1 V | 1.010 V, missed | | |
 
-The figures come from the CI run of this commit (`.ci/run` on a clean clone), except these:
+The figures come from the CI run of commit 7bd5f7c (`.ci/run` on a clean clone), whose blocks are
+those of this commit, except these:
 - sensitivity at -24 dBm: a single-bench run at tt before the last change to the detector's
   output stage, which draws no static current;
 - start-up: single-bench runs of this commit;
@@ -102,7 +103,12 @@ each, about 85 s per simulated us). The step is held by the truncation error at 
 about 85 PSP devices. With reltol 1e-3 the run is 2.5 times faster, but VSTORE moved 15 mV
 away from the 1e-4 result within 2 us, which is too much for these figures.
 
-CI_TIME
+A clean-clone CI run (`.ci/run` with an empty HOME) of commit 7bd5f7c started at 00:09 and
+had not ended at 00:57. Every bench but the whole run at ss_cold and start-up was done
+within 41 minutes, and the whole run at ss_cold was still going after 26 minutes of CPU time.
+The CI run therefore takes about an hour, twice the 30-minute aim. The whole bench and the
+trim bench's 30 mismatch runs (about 10 minutes each at ss_cold) are most of it. Its verdict
+was not seen, and it was started before function_typical was added to signoff/pending.
 
 ## Layout of the repository
 
