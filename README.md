@@ -34,8 +34,8 @@ listed in signoff/pending with its reason.
 | Host current, armed | at most 50 nA | | | 281 nA, missed |
 | Host current, PD | at most 50 nA | | | 286 nA, missed |
 | WAKE after threshold + 20 mV | at most 50 us | 27.5 us | not measured, missed | 2.2 us |
-| VSTORE at 0 dBm | at most 1.5 V | 1.455 V | not measured, missed | 1.318 V |
-| VSTORE ripple at 0 dBm | at most 50 mV | 32.8 mV | not measured, missed | 67.4 mV, missed |
+| VSTORE at 0 dBm | at most 1.5 V | 1.476 V | 0.735 V | 1.323 V |
+| VSTORE ripple at 0 dBm | at most 50 mV | 64.0 mV, missed | 62.2 mV, missed | 70.4 mV, missed |
 | WAKE during the start-up ramps | at most 0.1 V | 1.0 uV | 0.55 uV | 6.9 uV |
 | Whole circuit at -18 dBm, WAKE then PD | 1 | 0, missed (bench fault) | 0, missed | 0, missed |
 | Model against transistors at -20 dBm | at most 10% | not built | | |
@@ -45,13 +45,10 @@ The figures come from the CI run of commit 7bd5f7c (`.ci/run` on a clean clone),
 those of this commit, except these:
 - sensitivity at -24 dBm: a single-bench run at tt before the last change to the detector's
   output stage, which draws no static current;
-- start-up: single-bench runs of this commit;
 - the whole circuit at tt: in the CI run the bench's own host model held PD high from the
   operating point on, so it reads 0; a single run before that timer change (30 us of tone)
   saw WAKE rise at 14.0 us after the tone started from 0.99 V on VSTORE, and PD then
   clear it, but that run's PD timer stopped at 0.9 V and its wake_ok read 0 too;
-- clamp at tt and ff_hot: single-bench runs before the rectifier diodes went from 5 to 10 um,
-  because the CI run voids the clamp bench at ss_cold and so prints no row figure.
 
 In the CI run the sensitivity bench at ss_cold stopped in its code search (the operating point
 at code 13 failed with VSTORE held at 1.08 V). An earlier run of the same blocks, before the
