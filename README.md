@@ -39,16 +39,14 @@ listed in signoff/pending with its reason.
 | WAKE during the start-up ramps | at most 0.1 V | 1.0 uV | 0.55 uV | 6.9 uV |
 | Whole circuit at -18 dBm, WAKE then PD | 1 | 0, missed (bench fault) | 0, missed | 0, missed |
 | Model against transistors at -20 dBm | at most 10% | not built | | |
-| Sensitivity at -24 dBm (stretch) | at least 1.1 V | 1.010 V, missed | | |
+| Sensitivity at -24 dBm (stretch) | at least 1.1 V | 1.007 V, missed | | |
 
 The figures come from the CI run of commit 7bd5f7c (`.ci/run` on a clean clone), whose blocks are
 those of this commit, except these:
-- sensitivity at -24 dBm: a single-bench run at tt before the last change to the detector's
-  output stage, which draws no static current;
 - the whole circuit at tt: in the CI run the bench's own host model held PD high from the
   operating point on, so it reads 0; a single run before that timer change (30 us of tone)
   saw WAKE rise at 14.0 us after the tone started from 0.99 V on VSTORE, and PD then
-  clear it, but that run's PD timer stopped at 0.9 V and its wake_ok read 0 too;
+  clear it, but that run's PD timer stopped at 0.9 V and its wake_ok read 0 too.
 
 In the CI run the sensitivity bench at ss_cold stopped in its code search (the operating point
 at code 13 failed with VSTORE held at 1.08 V). An earlier run of the same blocks, before the
