@@ -116,3 +116,11 @@ LIM rises about 0.73 V per volt of VSTORE, so a shunt gated by LIM can't sink 1 
 1.1 V at ff_hot and tens of uA at 1.45 V. At ff_hot it sinks 368 nA at 1.1 V, and the knee sits
 at 1.15 V at tt and 1.01 V at ff_hot, below the planned 1.22 to 1.40 V. This is not fixed. The
 limiter needs a second gain stage at DC with the capacitive path kept for fast steps.
+
+## Whole bench held in power-down by its own host model
+
+The whole bench's PD timer (a current into 1 pF that raises PD 1 us after the host sees WAKE)
+first stopped as soon as WAKE fell, which left PD at 0.9 V. It was made to hold once started,
+but with that feedback the operating point has a second solution with the timer node high, so
+PD was high from the start and WAKE never rose at tt. This is not fixed yet. The timer needs a
+start-up gate, for example a current enabled only after the first 30 ns.
