@@ -37,8 +37,8 @@ column names the bench or run of this project that covers the finding today.
      - serious
      - The limiter takes LIM from the trimmed, compensated detector stack, so its knee tracks the
        trip. Knee window 1.22 to 1.40 V after trim.
-     - ``clamp`` bench (strong_signal) and ``sens`` and ``whole`` at ff_hot. The block sweep of
-       sunk current against VSTORE is in the clamp notes only.
+     - ``clamp`` bench (strong_signal) and ``sens`` and ``whole`` at ff_hot. The clamp bench's own DC
+       sweep prints the knee and the current sunk at 1.1 V and 1.45 V.
    * - F4
      - At 0 dBm VSTORE crosses the 250 mV above the knee in 16 to 80 ns, faster than a
        nA-biased sense can slew a detune gate, and the loop has two slow poles. About 2 V of RF

@@ -36,7 +36,11 @@ def run_case(path, block):
     found = re.search(r"^trim_code\s*=\s*([-+0-9.eE]+)", result.stdout, re.M)
     failed = result.returncode != 0 or not found
     if expected == "fail":
-        return failed, "stopped" if failed else f"picked code {found.group(1)} instead of stopping"
+        # only the search's own stop counts, not an ngspice error elsewhere in the deck
+        stopped = result.returncode != 0 and re.search(r"^trim: code \d+ ", result.stdout, re.M)
+        if stopped:
+            return True, "stopped"
+        return False, f"picked code {found.group(1)} instead of stopping" if found else "ngspice failed without the search's stop"
     if failed:
         return False, "the search stopped"
     code = round(float(found.group(1)))

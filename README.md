@@ -90,8 +90,9 @@ SIGNOFF OPEN.
 
 ## Run times
 
-The RF transients are slow. The sensitivity bench at tt (16 AC runs, then 10 us of tone)
-took 9 min 54 s, about 57 s per simulated us, while six to eight other ngspice runs shared the
+The RF transients are slow. A single-bench run of the sensitivity bench at tt (16 AC runs,
+then 10 us of tone, `signoff sim signoff/didwake.toml sens --corner tt` with the blocks
+then committed as c6e23d5) took 9 min 54 s, about 57 s per simulated us, while six to eight other ngspice runs shared the
 machine's 8 cores. Its 10 us of tone therefore exceeds our budget of 4 minutes per RF
 transient, and so do the whole run (20 us of tone, about 20 minutes) and the clamp runs (3 us
 each, about 85 s per simulated us). The step is held by the truncation error at reltol 1e-4 on

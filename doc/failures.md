@@ -1,6 +1,8 @@
 # Design failures
 
-Each entry gives what failed, why, and what was changed.
+Each entry gives what failed, why, and what was changed. Unless an entry names a bench, its
+figures come from scratch ngspice runs of the schematic made while designing, which are not
+part of CI.
 
 ## Rectifier starved by body effect
 
