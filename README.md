@@ -34,8 +34,8 @@ listed in signoff/pending with its reason.
 | Host current, armed | at most 50 nA | | | 281 nA, missed |
 | Host current, PD | at most 50 nA | | | 286 nA, missed |
 | WAKE after threshold + 20 mV | at most 50 us | 27.5 us | not measured, missed | 2.2 us |
-| VSTORE at 0 dBm | at most 1.5 V | 1.476 V | 0.735 V | 1.323 V |
-| VSTORE ripple at 0 dBm | at most 50 mV | 64.0 mV, missed | 62.2 mV, missed | 70.4 mV, missed |
+| VSTORE at 0 dBm | at most 1.5 V | 1.476 V | 0.735 V, then no value, missed | 1.323 V |
+| VSTORE ripple at 0 dBm | at most 50 mV | 64.0 mV, missed | 62.2 mV, then no value, missed | 70.4 mV, missed |
 | WAKE during the start-up ramps | at most 0.1 V | 1.0 uV | 0.55 uV | 6.9 uV |
 | Whole circuit at -18 dBm, WAKE then PD | 1 | 0, missed (bench fault) | 0, missed | 0, missed |
 | Model against transistors at -20 dBm | at most 10% | not built | | |
@@ -47,6 +47,10 @@ those of this commit, except these:
   operating point on, so it reads 0; a single run before that timer change (30 us of tone)
   saw WAKE rise at 14.0 us after the tone started from 0.99 V on VSTORE, and PD then
   clear it, but that run's PD timer stopped at 0.9 V and its wake_ok read 0 too.
+
+At ss_cold the clamp bench measured in the CI run of 7bd5f7c and gave no value in the
+clean-clone CI run of 696f575, with the same blocks, because its DC knee sweep there found no
+10 nA point. The sweep's convergence at ss_cold is not repeatable yet.
 
 In the CI run the sensitivity bench at ss_cold stopped in its code search (the operating point
 at code 13 failed with VSTORE held at 1.08 V). An earlier run of the same blocks, before the
