@@ -52,6 +52,10 @@ Rhold hold VSTORE {rhold}
 * TUNING CODE
 .include benches/nearest_code.spice
 
+* At ss and 0 C the operating point falls back to a transient one, which ends
+* in NaN with the default gmin of 1 pS. A gmin of 1 fS converges there.
+.option gmin=1e-15
+
 .save v(VSTORE) v(RFX)
 
 .control

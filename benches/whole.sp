@@ -24,17 +24,26 @@ Xfix src RFIN RFX 0 dw_fixture
 * It is opened to 1e15 ohm for the tone.
 Vstore store_drive 0 {vstart}
 Rstore store_drive VSTORE {rstore}
+* The drive also holds VSTORE through the host's reset pulse, which would
+* otherwise discharge it by 80 mV before the tone has started. VSTORE reads
+* about 8 mV below the drive when it opens.
+Vhold hold 0 pwl(0 {pdon} 25n {pdon} 26n 0)
+Shold store_drive VSTORE hold 0 store_hold
+.model store_hold sw vt=0.5 vh=0 ron=100 roff=1e15
 
 * HOST
 Vdd vdd 0 {vdd}
 * The host resets the macro with PD for 20 ns at the start, and raises PD again
 * 1 us after it sees WAKE. Both edges take 1 ns. The timer keeps running once
 * started, since WAKE falls as soon as PD rises.
+* The timer is enabled only after the reset pulse. Its hold term would
+* otherwise give the operating point a second solution with the timer run out
+* and PD high from the start.
 Vreset reset 0 pwl(0 1 20n 1 21n 0)
-Btimer 0 elapsed I=pdon*(((v(wake_b) < 0.5*v(vdd)) || (v(elapsed) > 0.5)) ? 1u : 0)
+Btimer 0 elapsed I=pdon*(time > 30n ? (((v(wake_b) < 0.5*v(vdd)) || (v(elapsed) > 0.5)) ? 1u : 0) : 0)
 Ctimer elapsed 0 1p
 Rtimer elapsed 0 1e12
-Bpd pd_drive 0 V=v(vdd)*min(max((v(elapsed) - 1)*1000 + pdon*v(reset), 0), 1)
+Bpd pd_drive 0 V=v(vdd)*min(max((v(elapsed) - 1)*1000, 0) + pdon*v(reset), 1)
 Rpd pd_drive PD 1k
 Vtune3 tune3_drive 0 {tune3*vdd}
 Rtune3 tune3_drive TUNE3 1k
@@ -100,9 +109,10 @@ alterparam pdon = 1
 reset
 save v(VSTORE) v(WAKE) v(vdd) v(PD)
 tran 50p 20u 0 50p
-meas tran vstore_start_v find v(VSTORE) at=25n
+meas tran vstore_start_v find v(VSTORE) at=30n
 meas tran vhost_v avg v(vdd) from=0 to=1u
-meas tran wake_peak_v max v(WAKE)
+meas tran wake_reset_v find v(WAKE) at=30n
+meas tran wake_peak_v max v(WAKE) from=30n to=20u
 meas tran wake_end_v avg v(WAKE) from=19u to=20u
 meas tran pd_end_v avg v(PD) from=19u to=20u
 meas tran vstore_peak_v max v(VSTORE)
@@ -113,14 +123,17 @@ meas tran twake when v(WAKE)=level rise=1
 if twake > 0
   let t_wake_us = twake*1e6
 end
+* WAKE counts only once the reset pulse has cleared it.
 let wake_ok = 0
-if wake_peak_v > level
-  if wake_end_v < 0.1*vhost_v
-    if pd_end_v > 0.9*vhost_v
-      let wake_ok = 1
+if wake_reset_v < 0.1*vhost_v
+  if wake_peak_v > level
+    if wake_end_v < 0.1*vhost_v
+      if pd_end_v > 0.9*vhost_v
+        let wake_ok = 1
+      end
     end
   end
 end
-print t_wake_us wake_peak_v wake_end_v vstore_peak_v wake_ok
+print t_wake_us wake_reset_v wake_peak_v wake_end_v vstore_peak_v wake_ok
 .endc
 .end

@@ -124,5 +124,36 @@ limiter needs a second gain stage at DC with the capacitive path kept for fast s
 The whole bench's PD timer (a current into 1 pF that raises PD 1 us after the host sees WAKE)
 first stopped as soon as WAKE fell, which left PD at 0.9 V. It was made to hold once started,
 but with that feedback the operating point has a second solution with the timer node high, so
-PD was high from the start and WAKE never rose at tt. This is not fixed yet. The timer needs a
-start-up gate, for example a current enabled only after the first 30 ns.
+PD was high from the start and WAKE never rose at tt. The timer current is now enabled only
+after 30 ns, once the reset pulse is over, so the operating point has the timer at zero.
+
+## Reset pulse lost in the whole bench's host model
+
+The host model summed the reset pulse with the timer's term before clipping it at zero, so the
+timer's offset of -1000 swallowed the pulse and PD stayed low at the operating point. The latch
+then came up with WAKE high at tt (1.19 V at t = 0), and a run would have counted that level as
+a wake-up. The reset pulse is now added after the clip, and the bench counts WAKE only when it
+reads low at 30 ns, after the reset.
+
+## Operating point in NaN at ss and 0 C
+
+The sensitivity bench's operating points at ss, 0 C failed in every gmin and source stepping,
+and the transient fallback ended in NaN at code 13, so the code search stopped and ss_cold gave
+no figure. With gmin at 1 fS in place of 1 pS the fallback converges at every code.
+
+## Storage node discharged by the whole bench's reset pulse
+
+Once the reset pulse reached PD, it also discharged VSTORE through the clamp's discharge path,
+from 0.985 V to 0.904 V at tt in its 20 ns. The tone then had 100 mV to climb, so WAKE rose at
+19.1 us, too late for the host's PD 1 us later within the 20 us run (wake_ok 0). The bench's
+storage drive now holds VSTORE through the reset pulse and opens at 25 ns (0.977 V at 30 ns
+against the 0.985 V drive), and WAKE rose at 14.1 us, cleared by PD 1 us later.
+
+## Knee sweep of the clamp bench at ss and 0 C
+
+At ss_cold no point of the clamp bench's DC knee sweep converges. Each point falls back to the
+transient operating point, which leaves the bench's hold switch open, so the sweep reads fA and
+finds no knee, and the run from the knee can't start. With a 1 kohm resistor in place of the
+switch for the sweep, the fallback points gave a knee of 1.036 V, 0.2 nA at 1.1 V and 660 uA at
+1.45 V, which are not a usable limiter curve. This is not fixed. The limiter's redesign with
+gain and its own loop bench will replace this sweep.
