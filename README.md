@@ -17,15 +17,15 @@ Q 40) lift the 50 ohm port to the coil's loss resistance, which the rectifier's 
 
 ## Results
 
-All figures come from the schematic with estimated wire loads (no block is drawn yet) and from
-`signoff` runs of the blocks in this commit: the CI run (`make check`, all benches at tt,
-ss_cold and ff_hot) and single-bench runs (`signoff sim signoff/didwake.toml BENCH --corner
-CORNER`). The model is not built, so no figure here comes from it. Every missed figure is
-listed in signoff/pending with its reason.
+All figures come from the schematic with estimated wire loads, since no block is drawn yet. They
+were read from the clean-clone CI run of commit b51d566 (`.ci/run` with an empty HOME, every
+bench at tt, ss_cold and ff_hot), whose blocks and benches are those of this commit. The model
+is not built, so no figure here comes from it. Every missed figure is listed in signoff/pending
+with its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Sensitivity, VSTORE at -18 dBm | at least 1.1 V | 1.185 V | not measured, missed | 1.037 V, missed |
+| Sensitivity, VSTORE at -18 dBm | at least 1.1 V | 1.185 V | 1.103 V | 1.037 V, missed |
 | Lowest resonance | at most 840 MHz | 769.2 MHz | 738.7 MHz | 803.9 MHz |
 | Highest resonance | at least 990 MHz | 1098.2 MHz | 1071.3 MHz | 1127.3 MHz |
 | Threshold after trim at 27 C | 0.9 to 1.1 V | 1.009 V | 0.859 V, missed | 1.073 V |
@@ -33,29 +33,24 @@ listed in signoff/pending with its reason.
 | VSTORE current at 1.0 V | at most 10 nA | 3.29 nA | | |
 | Host current, armed | at most 50 nA | | | 281 nA, missed |
 | Host current, PD | at most 50 nA | | | 286 nA, missed |
-| WAKE after threshold + 20 mV | at most 50 us | 27.5 us | not measured, missed | 2.2 us |
-| VSTORE at 0 dBm | at most 1.5 V | 1.476 V | 0.735 V, then no value, missed | 1.323 V |
-| VSTORE ripple at 0 dBm | at most 50 mV | 64.0 mV, missed | 62.2 mV, then no value, missed | 70.4 mV, missed |
+| WAKE after threshold + 20 mV | at most 50 us | 27.5 us | no value, missed | 2.2 us |
+| VSTORE at 0 dBm | at most 1.5 V | 1.476 V | no value, missed | 1.323 V |
+| VSTORE ripple at 0 dBm | at most 50 mV | 64.0 mV, missed | no value, missed | 70.4 mV, missed |
 | WAKE during the start-up ramps | at most 0.1 V | 1.0 uV | 0.55 uV | 6.9 uV |
-| Whole circuit at -18 dBm, WAKE then PD | 1 | 0, missed (bench fault) | 0, missed | 0, missed |
+| Whole circuit at -18 dBm, WAKE then PD | 1 | 1 | 0, missed | 1 |
 | Model against transistors at -20 dBm | at most 10% | not built | | |
 | Sensitivity at -24 dBm (stretch) | at least 1.1 V | 1.007 V, missed | | |
 
-The figures come from the CI run of commit 7bd5f7c (`.ci/run` on a clean clone), whose blocks are
-those of this commit, except these:
-- the whole circuit at tt: in the CI run the bench's own host model held PD high from the
-  operating point on, so it reads 0; a single run before that timer change (30 us of tone)
-  saw WAKE rise at 14.0 us after the tone started from 0.99 V on VSTORE, and PD then
-  clear it, but that run's PD timer stopped at 0.9 V and its wake_ok read 0 too.
+In the whole run at tt the tone starts with VSTORE 20 mV below the trip, and WAKE rises 14.1 us
+into the tone (7.4 us at ff_hot). The host's PD follows 1 us later and clears it. At ss_cold the
+whole bench's DC sweep put the trip at 0.793 V, and VSTORE rose only from 0.766 V to 0.791 V in
+the 20 us of tone, so WAKE never rose.
 
-At ss_cold the clamp bench measured in the CI run of 7bd5f7c and gave no value in the
-clean-clone CI run of 696f575, with the same blocks, because its DC knee sweep there found no
-10 nA point. The sweep's convergence at ss_cold is not repeatable yet.
-
-In the CI run the sensitivity bench at ss_cold stopped in its code search (the operating point
-at code 13 failed with VSTORE held at 1.08 V). An earlier run of the same blocks, before the
-output-stage change, read 1.106 V there. The threshold at ss_cold comes from DC sweeps that do
-not converge at the Schmitt's jump, and the same earlier run read 0.943 V.
+The threshold at ss_cold comes from DC sweeps that do not converge near the Schmitt's jump,
+where every point falls back to ngspice's transient operating point. The same happens to the
+clamp bench's knee sweep at ss_cold, which finds no knee, so its run from the knee can't start
+and the 0 dBm rows have no value there. The wake bench at ss_cold saw no WAKE on its coarse ramp
+from 0.7 to 1.4 V, so its fine ramp had no start.
 
 At ss_cold the start-up ramps reach only 0.66 V (1 us) and 0.71 V (1 ms) of their 0.8 V,
 because the limiter, pulled up through its coupling cap, loads the 1 kohm drive. The row is met,
@@ -94,21 +89,32 @@ SIGNOFF OPEN.
 
 ## Run times
 
-The RF transients are slow. A single-bench run of the sensitivity bench at tt (16 AC runs,
-then 10 us of tone, `signoff sim signoff/didwake.toml sens --corner tt` with the blocks
-then committed as c6e23d5) took 9 min 54 s, about 57 s per simulated us, while six to eight other ngspice runs shared the
-machine's 8 cores. Its 10 us of tone therefore exceeds our budget of 4 minutes per RF
-transient, and so do the whole run (20 us of tone, about 20 minutes) and the clamp runs (3 us
-each, about 85 s per simulated us). The step is held by the truncation error at reltol 1e-4 on
-about 85 PSP devices. With reltol 1e-3 the run is 2.5 times faster, but VSTORE moved 15 mV
-away from the 1e-4 result within 2 us, which is too much for these figures.
+The RF transients are slow, and none of them stays within 4 minutes on one thread. A
+single-bench run of the sensitivity bench at tt (`signoff sim signoff/didwake.toml sens --corner
+tt` on the blocks of b51d566, its two runs at -18 and -24 dBm sharing the 8 cores with one whole
+run) took 11 min 18 s and 647 s of CPU time a run. Its code search and operating point take 8 s,
+so the 10 us of tone run at about 64 s of CPU per simulated us. A single-bench run of the whole
+bench at tt (20 us of tone) took 23 min 20 s. In the CI run the runs took these times on one
+thread each.
 
-A clean-clone CI run (`.ci/run` with an empty HOME) of commit 7bd5f7c started at 00:09 and
-had not ended at 00:57. Every bench but the whole run at ss_cold and start-up was done
-within 41 minutes, and the whole run at ss_cold was still going after 26 minutes of CPU time.
-The CI run therefore takes about an hour, twice the 30-minute aim. The whole bench and the
-trim bench's 30 mismatch runs (about 10 minutes each at ss_cold) are most of it. Its verdict
-was not seen, and it was started before function_typical was added to signoff/pending.
+| Bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| sens at -18 dBm (10 us of tone) | 11.7 min | 12.1 min | 11.2 min |
+| whole (20 us of tone) | 19.1 min | 25.6 min | 16.7 min |
+| clamp (two runs of 3 us) | 8.2 min | 13.5 min | 8.1 min |
+| trim, nominal and each of 10 samples | 13 to 23 s | 8.9 to 13.4 min | 10 to 16 s |
+
+The step is held by the truncation error at reltol 1e-4 on about 85 PSP devices. With reltol
+1e-3 the sens run is 2.5 times faster, but VSTORE moved 15 mV away from the 1e-4 result within
+2 us, which is too much for these figures. The trim runs at ss_cold are slow for another reason.
+Near the Schmitt's jump at 0 C about 90 points of each of their two DC sweeps fail to converge
+and fall back to ngspice's transient operating point.
+
+The clean-clone CI run of b51d566 (`.ci/run` with an empty HOME, `make check` on all benches at
+three corners) took 48 min 46 s on 8 cores and ended SIGNOFF OPEN. Its runs took 4 h 32 min of
+CPU time in all, so on a 2-core machine it would take at least 2 h 16 min, over the two hours
+that CI is allowed there. The trim runs at ss_cold are 7,700 s of it. This is listed in
+signoff/pending as ci-time.
 
 ## Layout of the repository
 
