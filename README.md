@@ -47,8 +47,8 @@ whole bench's DC sweep put the trip at 0.793 V, and VSTORE rose only from 0.766 
 the 20 us of tone, so WAKE never rose.
 
 The threshold at ss_cold comes from DC sweeps that do not converge near the Schmitt's jump,
-where every point falls back to ngspice's transient operating point. The same happens to the
-clamp bench's knee sweep at ss_cold, which finds no knee, so its run from the knee can't start
+where about 90 points of each sweep fall back to ngspice's transient operating point. No point
+of the clamp bench's knee sweep converges at ss_cold, so it finds no knee, so its run from the knee can't start
 and the 0 dBm rows have no value there. The wake bench at ss_cold saw no WAKE on its coarse ramp
 from 0.7 to 1.4 V, so its fine ramp had no start.
 
@@ -104,17 +104,18 @@ thread each.
 | clamp (two runs of 3 us) | 8.2 min | 13.5 min | 8.1 min |
 | trim, nominal and each of 10 samples | 13 to 23 s | 8.9 to 13.4 min | 10 to 16 s |
 
-The step is held by the truncation error at reltol 1e-4 on about 85 PSP devices. With reltol
-1e-3 the sens run is 2.5 times faster, but VSTORE moved 15 mV away from the 1e-4 result within
-2 us, which is too much for these figures. The trim runs at ss_cold are slow for another reason.
-Near the Schmitt's jump at 0 C about 90 points of each of their two DC sweeps fail to converge
-and fall back to ngspice's transient operating point.
+The step is held by the truncation error at reltol 1e-4 on about 85 PSP devices. In a run of the
+sens bench at tt on the blocks of c6e23d5, reltol 1e-3 was 2.5 times faster, but VSTORE moved 15
+mV away from the 1e-4 result within 2 us, which is too much for these figures. The trim runs at
+ss_cold are slow for another reason. Near the Schmitt's jump at 0 C about 90 points of each of
+their two DC sweeps fail to converge and fall back to ngspice's transient operating point.
 
 The clean-clone CI run of b51d566 (`.ci/run` with an empty HOME, `make check` on all benches at
 three corners) took 48 min 46 s on 8 cores and ended SIGNOFF OPEN. Its runs took 4 h 32 min of
 CPU time in all, so on a 2-core machine it would take at least 2 h 16 min, over the two hours
-that CI is allowed there. The trim runs at ss_cold are 7,700 s of it. This is listed in
-signoff/pending as ci-time.
+that CI is allowed there. The same run of f54c9a7, with the same blocks, benches and figures,
+took 43 min 17 s and 3 h 58 min of CPU time, so at least 1 h 59 min on 2 cores. The trim runs
+at ss_cold are about 7,700 s of it. This is listed in signoff/pending as ci-time.
 
 ## Layout of the repository
 
