@@ -16,9 +16,10 @@ Vac src tone dc 0 ac 1
 Xfix src RFIN RFX 0 dw_fixture
 
 * HOST
-* PD low, TRIM at the middle code 4, TUNE from the code search
+* TRIM at the middle code 4, TUNE from the code search. The level shifter's latch
+* has no unique DC state, so the host clears it with PD for the first 20 ns.
 Vdd vdd 0 {vdd}
-Vpd pd_drive 0 0
+Vpd pd_drive 0 pwl(0 {vdd} 20n {vdd} 21n 0)
 Rpd pd_drive PD 1k
 Vtune3 tune3_drive 0 {tune3*vdd}
 Rtune3 tune3_drive TUNE3 1k
@@ -51,17 +52,18 @@ Shold knee_drive VSTORE hold_ctl 0 swhold
 * TUNING CODE
 .include benches/nearest_code.spice
 
-.save v(VSTORE) v(RFX) v(xdut.xrect.a1) v(xdut.xrect.o1) v(xdut.xrect.a16) v(xdut.xrect.o15) i(Vknee)
+.save v(VSTORE) v(RFX) v(WAKE) v(vdd) v(xdut.xrect.a1) v(xdut.xrect.o1) v(xdut.xrect.a16)
++ v(xdut.xrect.o15) v(xdut.xrect.o16) i(Vknee)
 
 .control
 set num_threads=1
 
 * KNEE
-* The knee is where the limiter sinks 10 nA above the load at 1.0 V. The sweep
-* runs to 1.8 V because at ss_cold no knee was found below 1.5 V.
+* The knee is where the limiter sinks 10 nA above the load at 1.0 V. Each point
+* of the sweep starts from its converged neighbour.
 alterparam hold = 1
 reset
-dc Vknee 1.0 1.8 0.005
+dc Vknee 1.0 1.6 0.005
 let isink = -i(Vknee)
 let iload = isink[0]
 let ilimit = isink - iload
@@ -75,12 +77,29 @@ set knee = "$&knee_v"
 destroy
 
 * FROM 0 V
-* 3 us of RF per run, because the macro takes about 75 s per simulated us at tt.
+* The tone must also wake the host from here, because a limiter that holds
+* VSTORE under the trip would meet the storage-node row and never wake the radio.
 alterparam hold = 0
 reset
-tran 50p 3u 0 50p
+tran 50p 4u 0 50p
 meas tran vmax_zero max v(VSTORE)
-meas tran vend_zero avg v(VSTORE) from=2.5u to=3u
+meas tran vend_zero avg v(VSTORE) from=3.5u to=4u
+meas tran wake_reset_v find v(WAKE) at=30n
+meas tran wake_end_v avg v(WAKE) from=3.9u to=4u
+meas tran vhost avg v(vdd) from=0 to=1u
+set vhost = "$&vhost"
+let wake_ok = 0
+if wake_reset_v < 0.1*$vhost
+  if wake_end_v > 0.9*$vhost
+    let wake_ok = 1
+  end
+end
+let twake = -1
+let wake_level = 0.9*$vhost
+meas tran twake when v(WAKE)=wake_level rise=1
+let t_wake_zero_us = twake*1e6
+print vend_zero wake_reset_v wake_end_v t_wake_zero_us
+set wake_ok = "$&wake_ok"
 meas tran rfx_zero max v(RFX)
 meas tran rfx_zero_min min v(RFX)
 let dev_zero = vecmax(abs(v(RFX) - v(xdut.xrect.a1)))
@@ -88,7 +107,7 @@ let dev_zero = max(dev_zero, vecmax(abs(v(RFX) - v(xdut.xrect.a16))))
 let dev_zero = max(dev_zero, vecmax(abs(v(xdut.xrect.a1) - v(xdut.xrect.o1))))
 let dev_zero = max(dev_zero, vecmax(abs(v(xdut.xrect.a1))))
 let dev_zero = max(dev_zero, vecmax(abs(v(xdut.xrect.a16) - v(xdut.xrect.o15))))
-let dev_zero = max(dev_zero, vecmax(abs(v(xdut.xrect.a16) - v(VSTORE))))
+let dev_zero = max(dev_zero, vecmax(abs(v(xdut.xrect.a16) - v(xdut.xrect.o16))))
 let dev_zero = max(dev_zero, vecmax(abs(v(RFX) - v(VSTORE))))
 set vmax_zero = "$&vmax_zero"
 set rfx_zero = "$&rfx_zero"
@@ -100,11 +119,11 @@ destroy
 alterparam hold = 1
 alterparam vknee = $knee
 reset
-tran 50p 3u 0 50p
+tran 50p 2u 0 50p
 meas tran vmax_knee max v(VSTORE) from=1n
-meas tran vend_knee avg v(VSTORE) from=2.5u to=3u
-meas tran vtop_knee max v(VSTORE) from=2u to=3u
-meas tran vbot_knee min v(VSTORE) from=2u to=3u
+meas tran vend_knee avg v(VSTORE) from=1.5u to=2u
+meas tran vtop_knee max v(VSTORE) from=1u to=2u
+meas tran vbot_knee min v(VSTORE) from=1u to=2u
 meas tran rfx_knee max v(RFX)
 meas tran rfx_knee_min min v(RFX)
 let dev_knee = vecmax(abs(v(RFX) - v(xdut.xrect.a1)))
@@ -112,7 +131,7 @@ let dev_knee = max(dev_knee, vecmax(abs(v(RFX) - v(xdut.xrect.a16))))
 let dev_knee = max(dev_knee, vecmax(abs(v(xdut.xrect.a1) - v(xdut.xrect.o1))))
 let dev_knee = max(dev_knee, vecmax(abs(v(xdut.xrect.a1))))
 let dev_knee = max(dev_knee, vecmax(abs(v(xdut.xrect.a16) - v(xdut.xrect.o15))))
-let dev_knee = max(dev_knee, vecmax(abs(v(xdut.xrect.a16) - v(VSTORE))))
+let dev_knee = max(dev_knee, vecmax(abs(v(xdut.xrect.a16) - v(xdut.xrect.o16))))
 let dev_knee = max(dev_knee, vecmax(abs(v(RFX) - v(VSTORE))))
 
 * FIGURES
@@ -120,6 +139,7 @@ let vstore_max_v = max($vmax_zero, vmax_knee)
 let vstore_pp_mv = (vtop_knee - vbot_knee)*1000
 let rfx_peak_v = max(max($rfx_zero, -$rfx_zero_min), max(rfx_knee, -rfx_knee_min))
 let vdev_max_v = max($dev_zero, dev_knee)
-print vstore_max_v vstore_pp_mv rfx_peak_v vdev_max_v
+let wake_ok = $wake_ok
+print vstore_max_v vstore_pp_mv rfx_peak_v vdev_max_v wake_ok
 .endc
 .end

@@ -4,9 +4,11 @@
 
 .param pin_dbm=-18
 .param ftone=915e6
-.param vstart=1.08
+.param vstart=1.1
+.param vstage={vstart}
+.param rfon=0
 .param pin={pin_dbm}
-.param amp={sqrt(8*50*1e-3*pow(10, pin/10))}
+.param amp={rfon*sqrt(8*50*1e-3*pow(10, pin/10))}
 .param tune3=0 tune2=0 tune1=0 tune0=0
 
 * RF SOURCE
@@ -56,39 +58,56 @@ Rhold hold VSTORE {rhold}
 * in NaN with the default gmin of 1 pS. A gmin of 1 fS converges there.
 .option gmin=1e-15
 
-.save v(VSTORE) v(RFX)
+.save v(VSTORE) v(RFX) i(Vhold)
 
 .control
 set num_threads=1
 
-* TONE
-alterparam rhold = 1e15
-reset
-tran 50p 10u 0 50p
-meas tran vstore_start_v find v(VSTORE) at=1n
-meas tran va avg v(VSTORE) from=4u to=6u
-meas tran vb avg v(VSTORE) from=6u to=8u
-meas tran vc avg v(VSTORE) from=8u to=10u
+* LOAD AT 1.1 V
+* No tone, VSTORE held at 1.1 V. The armed macro's load here and the rectifier's
+* zero-bias current set the sensitivity at ss_cold.
+tran 20n 20u
+meas tran i_hold avg i(Vhold) from=15u to=20u
+let load_110_na = -i_hold*1e9
+print load_110_na
+destroy
 
-* FINAL VALUE
-* A still-moving node is extrapolated from three windows as an exponential.
-* A falling node never reads above its last window.
-let d1 = vb - va
-let d2 = vc - vb
-let vstore_end_v = vc
-let slope_pct_us = 100*d2/2/vc
-let vstore_v = vc
-if d1*d2 > 0
-  if abs(d2) < abs(d1)
-    let vfinal = vc + d2*d2/(d1 - d2)
-    let vstore_v = vfinal
-  end
+* TONE FROM BELOW AND FROM ABOVE 1.1 V
+* The output time constant is 0.2 to 1 ms at ss_cold, so a run of a few us barely
+* leaves its start. Each run's slope is read once the stage nodes have settled on
+* the tone, and the settled level is taken where the slope crosses zero.
+alterparam rhold = 1e15
+alterparam rfon = 1
+alterparam vstart = 1.06
+alterparam vstage = 1.06
+reset
+tran 50p 4u 0 50p
+meas tran early_low avg v(VSTORE) from=2.5u to=3.25u
+meas tran late_low avg v(VSTORE) from=3.25u to=4u
+set early_low = "$&early_low"
+set late_low = "$&late_low"
+destroy
+
+alterparam vstart = 1.14
+alterparam vstage = 1.14
+reset
+tran 50p 4u 0 50p
+meas tran early_high avg v(VSTORE) from=2.5u to=3.25u
+meas tran late_high avg v(VSTORE) from=3.25u to=4u
+
+* ZERO CROSSING OF THE SLOPE
+let early_low = $early_low
+let late_low = $late_low
+let level_low_v = (early_low + late_low)/2
+let level_high_v = (early_high + late_high)/2
+let slope_low_mv_us = (late_low - early_low)*1000/0.75
+let slope_high_mv_us = (late_high - early_high)*1000/0.75
+print level_low_v slope_low_mv_us level_high_v slope_high_mv_us
+if slope_low_mv_us <= slope_high_mv_us
+  echo "sens: the slope from below does not exceed the slope from above"
+  quit 1
 end
-if d2 < 0
-  if vstore_v > vc
-    let vstore_v = vc
-  end
-end
-print vstore_end_v slope_pct_us vstore_v
+let vstore_v = level_low_v + (level_high_v - level_low_v)*slope_low_mv_us/(slope_low_mv_us - slope_high_mv_us)
+print vstore_v
 .endc
 .end

@@ -31,20 +31,19 @@ Xload_p wake_b WAKE vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 Xload_n wake_b WAKE 0 0 sg13_lv_nmos w=0.15u l=0.13u
 
 * STORAGE NODE RAMP
-* The ramp is a DC sweep from 0 V, which follows the rising branch of the
-* Schmitt. A transient ramp reads high because the stack settles slowly on its
-* nA current. At 1 mV/us it read 50 mV high at tt, and the stack current is
-* about 15 times lower at ss and 0 C.
-* Points just past the Schmitt's fold may not converge and come back from the
-* transient fallback with LIM pumped up and VSTORE pulled low. The trip is taken
-* at the first point that either has DET high or has VSTORE more than 10 mV
-* below the drive. Through 10 kohm the drive and VSTORE differ by under 1 mV on
-* the converged points, even with the 150 nA that the macro draws at ff_hot.
-Vstore store_drive 0 0
+* Raised to 0.8 V in 20 us and held for 40 us, then ramped at 1 mV/us to 1.4 V, a
+* window that holds the trip of every code at every corner and mismatch sample. The start is at 0 V
+* because the operating point at 0.8 V fails in the rectifier at ss_cold. Each run
+* stops once DET is high, since the rest of the ramp reads nothing. The trip is read on the rising ramp, so
+* the Schmitt's rising branch is the one measured. The step is capped at 0.5 us
+* because the default control lost the step size in the regenerative jump at tt.
+Vstore store_drive 0 pwl(0 0 20u 0.8 60u 0.8 660u 1.4)
 Rstore store_drive VSTORE 10k
+.save v(VSTORE) v(xdut.DET) v(temp_probe) v(vdd)
 
-* The regenerative jump needs more DC iterations than the default.
-.option itl2=300
+* The detector runs on 0.3 to 5 nA, so the default 1 pA current tolerance is
+* coarse against it. With the defaults the step collapsed at rfx during the ramp.
+.option abstol=1e-15 chgtol=1e-16
 
 * The circuit temperature as a node voltage, read once at the corner
 Btemp temp_probe 0 V=temper
@@ -63,18 +62,18 @@ let v0 = (trim_code - 2*floor(trim_code/2))*$vhost
 alter vtrim2 dc = $&v2
 alter vtrim1 dc = $&v1
 alter vtrim0 dc = $&v0
-dc Vstore 0 1.6 0.002
-let jump = (v(store_drive) - v(VSTORE) gt 0.01) + (v(xdut.DET) gt 0.5)
-meas dc vth_v when jump=0.5 rise=1
+stop when v(xdut.DET) > 0.8
+tran 1u 660u 0 0.5u
+meas tran vth_v find v(VSTORE) when v(xdut.DET)=0.5 rise=1
 set vth_final = "$&vth_v"
 destroy
 
 alter vtrim2 dc = $vhost
 alter vtrim1 dc = 0
 alter vtrim0 dc = 0
-dc Vstore 0 1.6 0.002
-let jump = (v(store_drive) - v(VSTORE) gt 0.01) + (v(xdut.DET) gt 0.5)
-meas dc vth_untrimmed_v when jump=0.5 rise=1
+stop when v(xdut.DET) > 0.8
+tran 1u 660u 0 0.5u
+meas tran vth_untrimmed_v find v(VSTORE) when v(xdut.DET)=0.5 rise=1
 destroy
 op
 let temp_final = v(temp_probe)

@@ -1,8 +1,9 @@
 * nearest-code threshold trim at 27 C
 * The deck provides the didwake instance Xdut, the host supply vdd, the trim
-* drives Vtrim2..Vtrim0, the storage drive Vstore through Rstore, and the node
-* temp_probe that reads the circuit temperature. Leaves trim_code, vth_27c_v,
-* vth_code, and the strings temp_corner and vhost.
+* drives Vtrim2..Vtrim0, the storage ramp Vstore (to 1.4 V at 660 us) through
+* Rstore, and the node temp_probe that reads the circuit
+* temperature. Leaves trim_code, vth_27c_v, vth_code, and the strings
+* temp_corner and vhost.
 .control
 set num_threads=1
 
@@ -31,9 +32,9 @@ while code < 8
   alter vtrim2 dc = $&v2
   alter vtrim1 dc = $&v1
   alter vtrim0 dc = $&v0
-  dc Vstore 0 1.6 0.002
-  let jump = (v(store_drive) - v(VSTORE) gt 0.01) + (v(xdut.DET) gt 0.5)
-  meas dc v_det when jump=0.5 rise=1
+  stop when v(xdut.DET) > 0.8
+  tran 1u 660u 0 0.5u
+  meas tran v_det find v(VSTORE) when v(xdut.DET)=0.5 rise=1
   let vth_code[code] = v_det
   destroy
   let code = code + 1

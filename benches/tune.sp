@@ -30,10 +30,22 @@ Rtune1 tune1_drive tune1 1k
 Vtune0 tune0_drive 0 {vdd*bit0}
 Rtune0 tune0_drive tune0 1k
 
+* BANK ALONE
+* A second bank on the same TUNE pins, with RFIN tied to RFX so that Cs carries no current,
+* gives the bank's own admittance at RFX.
+Xbank bank bank tune3 tune2 tune1 tune0 vdd 0 dw_tune
+Vbank bank 0 dc 0 ac 1
+
+* The gate drive runs on pA at ss_cold. With the default gmin of 1 pS the operating point
+* can settle with the drive's reference collapsed, so gmin is lowered as in the sensitivity bench.
+.option gmin=1e-15
+
 .control
 set num_threads=1
-save v(rfx)
+save v(rfx) i(vbank) v(xdut.xtune.gate3) v(xdut.xtune.gate2) v(xdut.xtune.gate1) v(xdut.xtune.gate0)
 let fres = vector(16)
+let rloss = vector(16)
+let cbank = vector(16)
 let code = 0
 
 * CODE SWEEP
@@ -56,6 +68,19 @@ while code < 16
   let fres[$index] = fpeak/1e6
   let fnow = fpeak/1e6
   echo f_code{$index}_mhz = $&fnow
+  if abs(real(frequency[265]) - 915e6) > 1
+    echo "tune: 915 MHz is not on the sweep grid"
+    quit 1
+  end
+  let conductance = real(-i(vbank)[265])
+  if conductance <= 0
+    echo "tune: bank conductance at 915 MHz is not positive at code $&code"
+    quit 1
+  end
+  let rloss[$index] = 1e-3/conductance
+  let rnow = 1e-3/conductance
+  let cbank[$index] = imag(-i(vbank)[265])/(2*pi*915e6)
+  echo rloss_code{$index}_kohm = $&rnow
   destroy ac1
   let code = code + 1
 end
@@ -83,6 +108,40 @@ end
 echo f_low_mhz = $&f_low_mhz
 echo f_high_mhz = $&f_high_mhz
 echo monotonic = $&monotonic
+let rloss_kohm = rloss[code_915]
 echo code_915 = $&code_915
+echo rloss_kohm = $&rloss_kohm
+let span_pf = 1e12*(cbank[15] - cbank[0])
+echo span_pf = $&span_pf
+
+* GATE LEVEL AT CODE 15
+alterparam bit3 = 1
+alterparam bit2 = 1
+alterparam bit1 = 1
+alterparam bit0 = 1
+reset
+op
+let gates = vector(4)
+let gates[0] = v(xdut.xtune.gate0)
+let gates[1] = v(xdut.xtune.gate1)
+let gates[2] = v(xdut.xtune.gate2)
+let gates[3] = v(xdut.xtune.gate3)
+let gate_v = vecmin(gates)
+echo gate_v = $&gate_v
+
+* OFF GATES AT CODE 0
+alterparam bit3 = 0
+alterparam bit2 = 0
+alterparam bit1 = 0
+alterparam bit0 = 0
+reset
+op
+let offgates = vector(4)
+let offgates[0] = v(xdut.xtune.gate0)
+let offgates[1] = v(xdut.xtune.gate1)
+let offgates[2] = v(xdut.xtune.gate2)
+let offgates[3] = v(xdut.xtune.gate3)
+let gate_off_v = vecmax(offgates)
+echo gate_off_v = $&gate_off_v
 .endc
 .end

@@ -2,7 +2,7 @@ didwake wake time: WAKE after the storage node passes the threshold by 20 mV
 .include ip/didwake.spice
 .include benches/fixture.spice
 
-.param vlow=0.8 vhigh=1.2 tstep=20u tedge=2m
+.param vstart=0.6 vlow=0.8 vhigh=1.2 tstep=40u tedge=2m
 
 * MACRO AND INPUT NETWORK
 Xdut rfin rfx vstore wake pd tune3 tune2 tune1 tune0 trim2 trim1 trim0 vdd 0 didwake
@@ -34,9 +34,14 @@ Xload_p wake_b wake vhost vhost sg13_lv_pmos w=0.3u l=0.13u
 Xload_n wake_b wake 0 0 sg13_lv_nmos w=0.15u l=0.13u
 
 * STORAGE NODE DRIVE
-* Holds vlow until tstep, then moves to vhigh over tedge.
-Vstore store_drive 0 pwl(0 {vlow} {tstep} {vlow} {tstep+tedge} {vhigh})
+* Starts at 0.6 V, reaches vlow at 20 us and holds it until tstep, then moves to
+* vhigh over tedge. The start is below the hysteresis band because an operating
+* point taken inside it came up with DET high at ff_hot, which set WAKE at once.
+Vstore store_drive 0 pwl(0 {vstart} 20u {vlow} {tstep} {vlow} {tstep+tedge} {vhigh})
 Rstore store_drive vstore 10k
+
+* The detector runs on 0.3 to 5 nA, so abstol is set below the default 1 pA.
+.option abstol=1e-15 chgtol=1e-16
 
 .control
 set num_threads=1
@@ -46,10 +51,10 @@ save v(vstore) v(wake) v(vdd)
 * 0.5 mV/us from 0.7 V to 1.4 V
 alterparam vlow=0.7
 alterparam vhigh=1.4
-alterparam tstep=20u
+alterparam tstep=40u
 alterparam tedge=1.4m
 reset
-tran 200n 1.45m
+tran 200n 1.47m
 let wake_ratio = v(wake) / v(vdd)
 meas tran t_coarse when wake_ratio=0.5 rise=1 td=5u
 meas tran vth_coarse find v(vstore) at=t_coarse

@@ -10,6 +10,8 @@
 .param tune3=0 tune2=0 tune1=0 tune0=0
 .param trim2=1 trim1=0 trim0=0
 .param vstart=1.0
+.param vstage={vstart}
+.param vstep={vstart}
 .param rstore=10k
 .param pdon=0
 
@@ -20,14 +22,20 @@ Vac src tone dc 0 ac 1
 Xfix src RFIN RFX 0 dw_fixture
 
 * STORAGE DRIVE
-* Holds VSTORE at 1.0 V for the code search and sweeps it for the trim search.
-* It is opened to 1e15 ohm for the tone.
-Vstore store_drive 0 {vstart}
+* One piecewise-linear drive with four points serves three runs. By default it
+* holds VSTORE at 1.0 V for the code search. For the trim search it is the ramp
+* of the threshold bench: 0 to 0.8 V in 20 us, held for 40 us, then 1 mV/us
+* to 1.4 V. It is opened to 1e15 ohm for the tone.
+* For the tone the operating point has VSTORE 30 mV below the trip, so the
+* detector starts un-tripped. The drive then steps it to 25 mV above the trip,
+* with the stage nodes already on that level's distribution, because rising
+* through the trip on the tone alone takes 50 to 250 us at ss_cold. The drive
+* also holds VSTORE through the host's reset pulse, which would otherwise
+* discharge it by 80 mV.
+.param va={vstart} ta=26n vb={vstart} tb=27n vc={vstep} tc=1 vd={vstep}
+Vstore store_drive 0 pwl(0 {va} {ta} {vb} {tb} {vc} {tc} {vd})
 Rstore store_drive VSTORE {rstore}
-* The drive also holds VSTORE through the host's reset pulse, which would
-* otherwise discharge it by 80 mV before the tone has started. VSTORE reads
-* about 8 mV below the drive when it opens.
-Vhold hold 0 pwl(0 {pdon} 25n {pdon} 26n 0)
+Vhold hold 0 pwl(0 {pdon} 35n {pdon} 36n 0)
 Shold store_drive VSTORE hold 0 store_hold
 .model store_hold sw vt=0.5 vh=0 ron=100 roff=1e15
 
@@ -70,6 +78,21 @@ Btemp temp_probe 0 V=temper
 * START, TUNING CODE AND TRIM
 .include benches/rect_ic.spice
 .include benches/nearest_code.spice
+.control
+* the threshold bench's ramp, with the stage nodes from VSTORE at 0 V
+alterparam va = 0
+alterparam ta = 20u
+alterparam vb = 0.8
+alterparam tb = 60u
+alterparam vc = 0.8
+alterparam tc = 660u
+alterparam vd = 1.4
+alterparam vstage = 0
+reset
+* The detector runs on 0.3 to 5 nA, so the trip ramps use the threshold bench's
+* tolerances; the tone goes back to the defaults.
+option abstol=1e-15 chgtol=1e-16
+.endc
 .include benches/trim_search.spice
 
 .control
@@ -86,30 +109,39 @@ let v0 = (trim_code - 2*floor(trim_code/2))*$vhost
 alter vtrim2 dc = $&v2
 alter vtrim1 dc = $&v1
 alter vtrim0 dc = $&v0
-dc Vstore 0 1.6 0.002
-let jump = (v(store_drive) - v(VSTORE) gt 0.01) + (v(xdut.DET) gt 0.5)
-meas dc vth_v when jump=0.5 rise=1
+stop when v(xdut.DET) > 0.8
+tran 1u 660u 0 0.5u
+meas tran vth_v find v(VSTORE) when v(xdut.DET)=0.5 rise=1
 set vth_corner = "$&vth_v"
 destroy
 
-* TONE FROM JUST BELOW THE TRIP
-* The detector's stack settles on nA, so WAKE follows the crossing by 20 us or
-* more at tt. The tone starts 20 mV below the trip and runs for 20 us.
+* TONE FROM 25 MV ABOVE THE TRIP
 let b2 = floor(trim_code/4)
 let b1 = floor(trim_code/2) - 2*b2
 let b0 = trim_code - 4*b2 - 2*b1
 alterparam trim2 = $&b2
 alterparam trim1 = $&b1
 alterparam trim0 = $&b0
-let vs = $vth_corner - 0.02
-alterparam vstart = $&vs
+let vs = $vth_corner - 0.03
+let vu = $vth_corner + 0.025
+alterparam va = $&vs
+alterparam ta = 26n
+alterparam vb = $&vs
+alterparam tb = 27n
+alterparam vc = $&vu
+alterparam tc = 1
+alterparam vd = $&vu
+alterparam vstage = $&vu
 alterparam rstore = 1e15
 alterparam rfon = 1
 alterparam pdon = 1
 reset
+delete all
+option abstol=1e-12 chgtol=1e-14
 save v(VSTORE) v(WAKE) v(vdd) v(PD)
 tran 50p 20u 0 50p
-meas tran vstore_start_v find v(VSTORE) at=30n
+meas tran vstore_start_v find v(VSTORE) at=20n
+meas tran vstore_step_v find v(VSTORE) at=40n
 meas tran vhost_v avg v(vdd) from=0 to=1u
 meas tran wake_reset_v find v(WAKE) at=30n
 meas tran wake_peak_v max v(WAKE) from=30n to=20u
@@ -134,6 +166,6 @@ if wake_reset_v < 0.1*vhost_v
     end
   end
 end
-print t_wake_us wake_reset_v wake_peak_v wake_end_v vstore_peak_v wake_ok
+print vstore_start_v vstore_step_v t_wake_us wake_reset_v wake_peak_v wake_end_v vstore_peak_v wake_ok
 .endc
 .end

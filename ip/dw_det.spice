@@ -1,73 +1,56 @@
-* dw_det: compensated trip detector and limiter reference
+* dw_det: gate-leakage biased trip detector and limiter reference
 .subckt dw_det VSTORE TRIM2 TRIM1 TRIM0 DET LIM VSS
 
-* STACK
-* Every pMOS diode sits in its own well tied to its source, so there is no body
-* effect. All diodes carry the leakage of Xnx, so their drops are set by width
-* ratios more than by threshold voltages. Fingers stay at 5 um or less because
-* the model's threshold drifts for wider single fingers. L is 0.5 um to keep the
-* gate capacitance of the stack small against its nA current.
-Xtop n1 n1 VSTORE VSTORE sg13_lv_pmos w=10u l=0.5u ng=2     ; mirror reference
+* BIAS
+* The bias is the gate tunnelling of a thin-oxide pMOS, which moves about 18 times from ss at
+* 0 C to ff at 70 C, where channel leakage moves several hundred times. It always conducts, so
+* there is no zero-current state and no start-up circuit. Node a settles on its oxide
+* capacitance over the tunnelling current (about 60 us at ss and 0 C), and a VSTORE step
+* couples straight into it, so the bias overshoots for tens of us after a fast step.
+Xlk VSTORE a VSTORE VSTORE sg13_lv_pmos w=10u l=5u       ; 50 um2 of oxide for 0.3 nA at ss and 0 C
+Xna a a VSS VSS sg13_lv_nmos w=0.3u l=2u                 ; mirror reference
+Xnb pb a VSS VSS sg13_lv_nmos w=0.3u l=3u                ; longer, matches Xna at pb's higher drain voltage
+Xpb pb pb VSTORE VSTORE sg13_lv_pmos w=0.3u l=2u
 
-* TRIM SEGMENTS
-* A unit drops about 35 mV more when its parallel device is switched out, so a
-* set TRIM bit raises the trip. Wide units are slightly CTAT and offset the PTAT
-* of the input stage.
-Xu1a n2 n2 n1 n1 sg13_lv_pmos w=20u l=0.5u ng=4
-Xu1s n1 TRIM0 u1 n1 sg13_lv_pmos w=1u l=0.13u
-Xu1b n2 n2 u1 n1 sg13_lv_pmos w=45u l=0.5u ng=9
+* REFERENCE
+* LIM is a thick-oxide nMOS diode less a thin-oxide nMOS follower. Their threshold voltages
+* move together over process, and the density ratio adds the PTAT part that cancels the drift
+* of their difference. Each trim bit acts on its own element, so the steps multiply and stay
+* near 30 mV: TRIM0 shortens the follower, TRIM1 narrows the diode and TRIM2 widens the
+* follower. Every set bit raises LIM and the trip. The followers and the comparator's level
+* shifter have their bulk on their source, in isolated p-wells as in the rectifier.
+Xph h pb VSTORE VSTORE sg13_lv_pmos w=0.3u l=2u
+Xdh1 h h VSS VSS sg13_hv_nmos w=0.3u l=16u               ; long, puts LIM near 0.5 V at code 4
+Xdh2 hx h VSS VSS sg13_hv_nmos w=0.66u l=16u             ; TRIM1 step, width ratio 3.2
+Xsw1 hx TRIM1 h h sg13_lv_pmos w=0.3u l=0.13u            ; conducts with TRIM1 low, since h is 0.4 V or more
+Xmf1 VSTORE h f1 LIM sg13_lv_nmos w=0.15u l=3u
+Xmf1s f1 h LIM LIM sg13_lv_nmos w=0.15u l=7.2u           ; TRIM0 step, length ratio 3.4
+Xmf1b fx h f2 LIM sg13_lv_nmos w=6u l=0.7u               ; TRIM2 step, width ratio 170
+Xmf1bs f2 h LIM LIM sg13_lv_nmos w=6u l=1.7u             ; same length ratio as Xmf1s
+Xsw2 VSTORE TRIM2 fx VSS sg13_lv_nmos w=0.3u l=0.13u
+Xsw0a f1 TRIM0 LIM LIM sg13_lv_nmos w=0.3u l=0.13u
+Xsw0b f2 TRIM0 LIM LIM sg13_lv_nmos w=0.3u l=0.13u
+Xsl LIM a VSS VSS sg13_lv_nmos w=0.3u l=2u               ; one bias current, LIM settles in 1 us at ss and 0 C
 
-Xu2a n3 n3 n2 n2 sg13_lv_pmos w=20u l=0.5u ng=4
-Xu2s n2 TRIM1 u2 n2 sg13_lv_pmos w=1u l=0.13u
-Xu2b n3 n3 u2 n2 sg13_lv_pmos w=45u l=0.5u ng=9
-Xu3a n4 n4 n3 n3 sg13_lv_pmos w=20u l=0.5u ng=4
-Xu3s n3 TRIM1 u3 n3 sg13_lv_pmos w=1u l=0.13u
-Xu3b n4 n4 u3 n3 sg13_lv_pmos w=45u l=0.5u ng=9
-
-Xu4a n5 n5 n4 n4 sg13_lv_pmos w=20u l=0.5u ng=4
-Xu4s n4 TRIM2 u4 n4 sg13_lv_pmos w=1u l=0.13u
-Xu4b n5 n5 u4 n4 sg13_lv_pmos w=45u l=0.5u ng=9
-Xu5a n6 n6 n5 n5 sg13_lv_pmos w=20u l=0.5u ng=4
-Xu5s n5 TRIM2 u5 n5 sg13_lv_pmos w=1u l=0.13u
-Xu5b n6 n6 u5 n5 sg13_lv_pmos w=45u l=0.5u ng=9
-Xu6a n7 n7 n6 n6 sg13_lv_pmos w=20u l=0.5u ng=4
-Xu6s n6 TRIM2 u6 n6 sg13_lv_pmos w=1u l=0.13u
-Xu6b n7 n7 u6 n6 sg13_lv_pmos w=45u l=0.5u ng=9
-Xu7a n8 n8 n7 n7 sg13_lv_pmos w=20u l=0.5u ng=4
-Xu7s n7 TRIM2 u7 n7 sg13_lv_pmos w=1u l=0.13u
-Xu7b n8 n8 u7 n7 sg13_lv_pmos w=45u l=0.5u ng=9
-
-* FIXED SEGMENT
-Xf1 n9 n9 n8 n8 sg13_lv_pmos w=10u l=0.5u ng=2
-Xf2 x x n9 n9 sg13_lv_pmos w=5u l=0.5u
-
-* STACK CURRENT
-Xnx x VSS VSS VSS sg13_lv_nmos w=5u l=1u                 ; off-state leakage, about 1 nA at tt
-* Holds X low while VSTORE ramps fast, so DET stays low at start-up.
-Xcx x VSS cap_cmim w=4u l=4u
-
-* LIMITER TAP
-Xl1 LIM LIM x x sg13_lv_pmos w=2u l=0.5u
-Xnl LIM VSS VSS VSS sg13_lv_nmos w=1u l=1u
-* LIM follows fast VSTORE steps through this cap, so no node of the limiter
-* slews at nA. It is kept to about four shunt gates because a slow charge of
-* VSTORE also lifts LIM through it, against only the leakage of Xnl.
-Xcl VSTORE LIM cap_cmim w=10u l=10u
-
-* INPUT STAGE
-Xsa y n1 VSTORE VSTORE sg13_lv_pmos w=10u l=0.5u ng=2      ; starved pull-up, one stack current
-Xmi y x VSS VSS sg13_lv_nmos w=0.15u l=3u                ; long input device sets X at the trip
-Xcy VSTORE y cap_cmim w=1u l=1u
-
-* OUTPUT STAGE
-Xpm p n1 VSTORE VSTORE sg13_lv_pmos w=20u l=0.5u ng=4      ; two stack currents, drawn only while DET moves
-Xpc DET y p VSTORE sg13_lv_pmos w=0.3u l=0.5u
-Xno DET y VSS VSS sg13_lv_nmos w=0.3u l=1u
-Xcd DET VSS cap_cmim w=1.5u l=1.5u
+* COMPARATOR
+* The trip is LIM less a thin-oxide nMOS drop plus a thick-oxide pMOS drop, a second pair
+* whose threshold voltages track over process.
+Xmf2 VSTORE LIM g2 g2 sg13_lv_nmos w=0.15u l=3u
+Xs2 g2 a VSS VSS sg13_lv_nmos w=0.15u l=4u               ; half a bias current at ss, the load budget at 1.1 V
+Xmc c g2 VSTORE VSTORE sg13_hv_pmos w=0.3u l=5u          ; length sets the trip 0.5 V above LIM at tt
+Xsc1 c a VSS VSS sg13_lv_nmos w=0.15u l=8u               ; small, it is all that flows once tripped
+Xsc2 c a cx VSS sg13_lv_nmos w=0.15u l=2u
 
 * HYSTERESIS
-* The nMOS leakage wins over the pMOS mirrors below 0.5 V, so the feedback path
-* is kept long and narrow. A strong one holds Y low on a partial VSTORE.
-Xmf y DET h VSS sg13_lv_nmos w=0.15u l=4u
-Xnh h VSS VSS VSS sg13_lv_nmos w=1u l=1u
+* The extra sink is dropped once DET rises, so VSTORE must fall back before DET does.
+Xhy cx cb VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+
+* OUTPUT
+* The first inverter's pull-up is starved to one bias current, so an input that sits near
+* the trip draws no crowbar current. It idles with its pull-down off.
+Xi1s cs pb VSTORE VSTORE sg13_lv_pmos w=0.3u l=2u
+Xi1p cb c cs VSTORE sg13_lv_pmos w=0.3u l=0.5u
+Xi1n cb c VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+Xi2p DET cb VSTORE VSTORE sg13_lv_pmos w=0.3u l=0.5u      ; drives dw_ls's one gate and 2 fF of wire
+Xi2n DET cb VSS VSS sg13_lv_nmos w=0.3u l=0.5u
 .ends dw_det

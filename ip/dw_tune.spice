@@ -5,48 +5,104 @@
 * the loss resistance of the 19 nH coil at Q 40 with its 1 nH bondwire
 Xcs RFIN RFX cap_cmim w=15.2u l=15.2u
 
+* FIXED SHUNT
+* 315 fF puts code 0 near 1035 MHz at tt, so the switched span is only what 840 to
+* 990 MHz with MIM at +/-10% needs, and fewer units are on at 915 MHz.
+Xcfix RFX VSS cap_cmim w=14.5u l=14.5u
+
 * TUNING BANK
-* Unit of 92 fF (7.8 um square) and 56 um of switch, scaled 1, 2, 4 and 8 times.
-* The 1.39 pF span puts code 15 below 840 MHz with MIM at -10 percent, and the off
-* switches hold the bank near 0.39 pF at code 0, so code 0 stays above 990 MHz at +10 percent.
-* 448 um at the MSB is 1.4 ohm, for a bank Q near 180 at code 15 (140 at ss_cold).
-* Each gate is fed through 44 kohm of rhigh. An off switch's gate then
-* follows its drain at RF instead of loading it through the host's driver, which
-* was worth 1.3 dB at RFX. Gate switching takes about 40 ns, which a static code allows.
-* Drains of off switches rest at VSS through their own channel, with no drain bias.
-* Biasing them toward VDD would leak about 1 nA per um of switch at ff_hot, so VDD is
-* left unconnected. Large RF swings self-bias the drains positive and draw no supply current.
-* Note that an on switch draws gate tunnelling current from its TUNE pin, because the
-* switches are thin-oxide devices.
+* Unit of 61 fF (6.4 um square) and 18 um of switch, scaled 1, 2, 4 and 8 times.
+* Code 15 reaches 794 MHz at tt and code 0 1036 MHz, so MIM at -10% at ff_hot still
+* gets below 840 MHz and MIM at +10% at ss_cold above 990 MHz.
+* 18 um per unit holds the bank above 24 kohm in parallel at the code nearest 915 MHz
+* with the gates at 1.0 V at ss_cold. 270 um in all tunnels about 15 nA at ff_hot.
+* Each gate is fed through 44 kohm of rhigh, so an off switch's gate follows its drain
+* at RF instead of loading it through the drive (1.3 dB at RFX).
+* Drains of off switches rest at VSS through their own channel. A drain bias toward VDD
+* would leak about 1 nA per um of switch at ff_hot.
+* The bit inverters and select devices are thick-oxide, so the TUNE pins see only a
+* gate with no tunnelling.
 
 * BIT 0
-Xrg0 TUNE0 g0 VSS rhigh w=0.5u l=20u
-Xsw0 n0 g0 VSS VSS sg13_lv_nmos w=56u l=0.13u ng=8
-Xc0a RFX n0 cap_cmim w=7.8u l=7.8u
+Xinvp0 off0 TUNE0 VDD VDD sg13_hv_pmos w=0.3u l=0.45u
+Xinvn0 off0 TUNE0 VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+Xselp0 drive0 off0 supply VDD sg13_hv_pmos w=0.3u l=0.45u
+Xseln0 drive0 off0 VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+Xrg0 drive0 gate0 VSS rhigh w=0.5u l=20u
+Xsw0 plate0 gate0 VSS VSS sg13_lv_nmos w=18u l=0.13u ng=2
+Xc0a RFX plate0 cap_cmim w=6.4u l=6.4u
 
 * BIT 1
-Xrg1 TUNE1 g1 VSS rhigh w=0.5u l=20u
-Xsw1 n1 g1 VSS VSS sg13_lv_nmos w=112u l=0.13u ng=16
-Xc1a RFX n1 cap_cmim w=7.8u l=7.8u
-Xc1b RFX n1 cap_cmim w=7.8u l=7.8u
+Xinvp1 off1 TUNE1 VDD VDD sg13_hv_pmos w=0.3u l=0.45u
+Xinvn1 off1 TUNE1 VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+Xselp1 drive1 off1 supply VDD sg13_hv_pmos w=0.3u l=0.45u
+Xseln1 drive1 off1 VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+Xrg1 drive1 gate1 VSS rhigh w=0.5u l=20u
+Xsw1 plate1 gate1 VSS VSS sg13_lv_nmos w=36u l=0.13u ng=4
+Xc1a RFX plate1 cap_cmim w=6.4u l=6.4u
+Xc1b RFX plate1 cap_cmim w=6.4u l=6.4u
 
 * BIT 2
-Xrg2 TUNE2 g2 VSS rhigh w=0.5u l=20u
-Xsw2 n2 g2 VSS VSS sg13_lv_nmos w=224u l=0.13u ng=32
-Xc2a RFX n2 cap_cmim w=7.8u l=7.8u
-Xc2b RFX n2 cap_cmim w=7.8u l=7.8u
-Xc2c RFX n2 cap_cmim w=7.8u l=7.8u
-Xc2d RFX n2 cap_cmim w=7.8u l=7.8u
+Xinvp2 off2 TUNE2 VDD VDD sg13_hv_pmos w=0.3u l=0.45u
+Xinvn2 off2 TUNE2 VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+Xselp2 drive2 off2 supply VDD sg13_hv_pmos w=0.3u l=0.45u
+Xseln2 drive2 off2 VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+Xrg2 drive2 gate2 VSS rhigh w=0.5u l=20u
+Xsw2 plate2 gate2 VSS VSS sg13_lv_nmos w=72u l=0.13u ng=8
+Xc2a RFX plate2 cap_cmim w=6.4u l=6.4u
+Xc2b RFX plate2 cap_cmim w=6.4u l=6.4u
+Xc2c RFX plate2 cap_cmim w=6.4u l=6.4u
+Xc2d RFX plate2 cap_cmim w=6.4u l=6.4u
 
 * BIT 3
-Xrg3 TUNE3 g3 VSS rhigh w=0.5u l=20u
-Xsw3 n3 g3 VSS VSS sg13_lv_nmos w=448u l=0.13u ng=64
-Xc3a RFX n3 cap_cmim w=7.8u l=7.8u
-Xc3b RFX n3 cap_cmim w=7.8u l=7.8u
-Xc3c RFX n3 cap_cmim w=7.8u l=7.8u
-Xc3d RFX n3 cap_cmim w=7.8u l=7.8u
-Xc3e RFX n3 cap_cmim w=7.8u l=7.8u
-Xc3f RFX n3 cap_cmim w=7.8u l=7.8u
-Xc3g RFX n3 cap_cmim w=7.8u l=7.8u
-Xc3h RFX n3 cap_cmim w=7.8u l=7.8u
+Xinvp3 off3 TUNE3 VDD VDD sg13_hv_pmos w=0.3u l=0.45u
+Xinvn3 off3 TUNE3 VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+Xselp3 drive3 off3 supply VDD sg13_hv_pmos w=0.3u l=0.45u
+Xseln3 drive3 off3 VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+Xrg3 drive3 gate3 VSS rhigh w=0.5u l=20u
+Xsw3 plate3 gate3 VSS VSS sg13_lv_nmos w=144u l=0.13u ng=16
+Xc3a RFX plate3 cap_cmim w=6.4u l=6.4u
+Xc3b RFX plate3 cap_cmim w=6.4u l=6.4u
+Xc3c RFX plate3 cap_cmim w=6.4u l=6.4u
+Xc3d RFX plate3 cap_cmim w=6.4u l=6.4u
+Xc3e RFX plate3 cap_cmim w=6.4u l=6.4u
+Xc3f RFX plate3 cap_cmim w=6.4u l=6.4u
+Xc3g RFX plate3 cap_cmim w=6.4u l=6.4u
+Xc3h RFX plate3 cap_cmim w=6.4u l=6.4u
+
+* GATE REFERENCE
+* The stack runs on the off current of a thin-oxide pMOS, 0.07 pA at ss_cold, 2.3 pA at
+* tt and 94 pA at ff_hot, and holds 1.02 V at tt, 1.01 V at ss_cold and 0.99 V at ff_hot.
+* Note that this holds only because process and temperature cancel at those corners. The
+* stack moves -3.4 mV/K at tt and about 95 mV from tt to ss or ff at 27 C, so the gates
+* sit near 0.85 V at ss and 70 C and at 1.05 to 1.08 V at ff and 0 C.
+* Note that the default gmin of 1 pS is of the order of this current, and the
+* operating point can then land with the stack collapsed. Benches use gmin of 1 fS.
+Xleak reference VDD VDD VDD sg13_lv_pmos w=1u l=1u
+Xstackp1 stack1 stack1 reference reference sg13_hv_pmos w=5u l=1u
+Xstackp2 stack2 stack2 stack1 stack1 sg13_hv_pmos w=5u l=1u
+Xstackp3 stack3 stack3 stack2 stack2 sg13_hv_pmos w=5u l=1u
+Xstackp4 stack4 stack4 stack3 stack3 sg13_hv_pmos w=5u l=1u
+Xstackn1 stack4 stack4 stack5 VSS sg13_hv_nmos w=5u l=1u
+Xstackn2 stack5 stack5 VSS VSS sg13_hv_nmos w=5u l=1u
+
+* LOOP BIAS
+* The loop is biased by the gate tunnelling of a thin-oxide dummy on the supply, 22 pA
+* at ss_cold and 0.6 nA at ff_hot, which tracks the switches' own tunnelling.
+* Long mirror devices keep drain-induced leakage of the sink in check at ff_hot.
+Xdummy bias supply bias VSS sg13_lv_nmos w=0.7u l=1u
+Xbias bias bias VSS VSS sg13_lv_nmos w=1u l=12u
+Xsink pass_gate bias VSS VSS sg13_lv_nmos w=0.3u l=12u
+
+* GATE DRIVE
+* Flipped follower: the supply sits one source-gate drop of Xfollow above stack3, the
+* drop sized with the stack so that the supply lands at 0.99 to 1.02 V at every corner.
+* Xpass is weak so that its leakage at ff_hot, with its gate held near the supply,
+* stays under the sink current. Pulled low it still gives microamps at ss_cold.
+* The reservoir supplies the charge of newly selected gates, since the loop slews on its
+* pA to nA bias. All four switching on at once dip the supply by about 40 mV, and the loop
+* brings it back over tens of us at tt and ff_hot and a few hundred us at ss_cold.
+Xfollow pass_gate stack3 supply supply sg13_hv_pmos w=0.3u l=5u
+Xpass supply pass_gate VDD VDD sg13_hv_pmos w=0.15u l=8u
+Xreservoir supply VSS cap_cmim w=82u l=82u
 .ends dw_tune
