@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 RUNS := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: all netlists update-netlists test sim check clean
+.PHONY: all netlists update-netlists test sim check crossings clean
 
 all: netlists
 
@@ -36,6 +36,21 @@ test:
 sim: netlists
 	signoff sim signoff/didwake.toml whole --corner tt
 
+# CROSSING CORNERS
+# Outside CI, once per design change: `make -k -j4 crossings`. Each run's output is kept in
+# build/crossings, and a run that fails leaves its log and fails its target.
+CROSS_CORNERS := ss_cold_high ff_hot_low ss_cold_bcs ff_hot_wcs ss_hot ff_cold
+CROSS_BENCHES := tune ihost istore trim loop wake
+CROSS_RUNS := $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSS_CORNERS),build/crossings/$(b).$(c).txt))
+
+crossings: $(CROSS_RUNS)
+
+build/crossings/%.txt: netlists
+	@mkdir -p build/crossings
+	signoff sim crossings/didwake.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
+	  --out build/crossings/$* > $@.log 2>&1; status=$$?; cat $@.log; \
+	  test $$status -eq 0 && mv $@.log $@
+
 # SIGN-OFF OF EVERY CONFIGURATION
 check: netlists test
 	@test -n "$(RUNS)" || { echo "no configuration in signoff/" >&2; exit 1; }
@@ -45,6 +60,10 @@ check: netlists test
 	  signoff run $$config 2>&1 | tee build/$$(basename $$config .toml).signoff.txt; \
 	  tail -n 1 build/$$(basename $$config .toml).signoff.txt | grep -qE '^SIGNOFF (PASS|OPEN)' || status=1; \
 	done; \
+	times > build/check.times; \
+	tail -n 1 build/check.times | awk '{ split($$1, u, /[ms]/); split($$2, k, /[ms]/); \
+	  printf "CPU time of the sign-off runs: %.1f core-minutes (user %s, system %s)\n", \
+	  u[1] + u[2]/60 + k[1] + k[2]/60, $$1, $$2 }'; \
 	exit $$status
 
 clean:

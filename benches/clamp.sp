@@ -59,13 +59,14 @@ Shold knee_drive VSTORE hold_ctl 0 swhold
 set num_threads=1
 
 * KNEE
-* The knee is where the limiter sinks 10 nA above the load at 1.0 V. Each point
-* of the sweep starts from its converged neighbour.
+* The knee is where the limiter sinks 10 nA above the load at 1.0 V. The sweep
+* starts at 0.6 V, well below the knee, and each point starts from its converged
+* neighbour, because an operating point taken at 1.0 V can land with the shunt on.
 alterparam hold = 1
 reset
-dc Vknee 1.0 1.6 0.005
+dc Vknee 0.6 1.6 0.005
 let isink = -i(Vknee)
-let iload = isink[0]
+meas dc iload find isink at=1.0
 let ilimit = isink - iload
 meas dc knee_v when ilimit=1e-8
 meas dc i_sink_110_na find isink at=1.1

@@ -1,4 +1,4 @@
-didwake limiter loop: phase margin at 10 nA, 1 uA and 40 uA into the storage node, knee and sink
+didwake limiter loop: own sink sweeps, knee, release and phase margin at 10 nA, 1 uA and 40 uA
 .include ip/didwake.spice
 .include benches/fixture.spice
 
@@ -32,8 +32,8 @@ Xload_p wake_b WAKE vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 Xload_n wake_b WAKE 0 0 sg13_lv_nmos w=0.15u l=0.13u
 
 * STORAGE NODE
-* Forced for the sink sweep. The loop runs replace this line by a DC current
-* into VSTORE, the load at 1.0 V plus 10 nA, 1 uA or 40 uA for the limiter.
+* Forced for the sink sweeps. The copies below replace this line by a DC or
+* stepped current into VSTORE.
 Vforce VSTORE 0 dc 1.0
 
 .option abstol=1e-15
@@ -41,24 +41,104 @@ Vforce VSTORE 0 dc 1.0
 .control
 set num_threads=1
 
-* SINK SWEEP
-* The sweep starts well below the knee. An operating point taken straight at
-* 1.0 V converged at ss_cold with the shunt gate at 1.0 V and 150 uA sunk,
-* because the gain stack carries fA there.
-dc Vforce 0.6 1.6 0.002
+* LIMITER CURRENT
+* The detector's load rises with VSTORE, so the limiter's own current is read
+* on its own. This copy has an ammeter on the storage pin of dw_clamp (vown)
+* and one in the sources of its devices to VSS (vsink). The detune switch is
+* left out, since its channel only carries RF. In transients vsink carries the
+* conduction current alone, not the charge of the limiter's capacitances.
+shell cp cells.spice loop_cells_own.spice
+shell sed -i -e "/^\.subckt dw_clamp /,/^\.ends dw_clamp/s/ VSTORE / vown /g" -e "/^\.subckt dw_clamp /,/^\.ends dw_clamp/s/ VSTORE / vown /g" -e "s/^\.subckt dw_clamp RFX vown /.subckt dw_clamp RFX VSTORE /" -e "/^\.subckt dw_clamp /a Vown VSTORE vown dc 0" -e "/^\.subckt dw_clamp /a Vsink vsink VSS dc 0" -e "/^\.subckt dw_clamp /,/^\.ends dw_clamp/s/^\\(X[^d][^ ]* [^ ]* [^ ]*\\) VSS \\([^ ]* sg13_[lh]v_nmos\\)/\\1 vsink \\2/" -e "/^\.subckt dw_clamp /,/^\.ends dw_clamp/s/^\\(Xd[^t][^ ]* [^ ]* [^ ]*\\) VSS \\([^ ]* sg13_[lh]v_nmos\\)/\\1 vsink \\2/" -e "/^\.subckt dw_clamp /,/^\.ends dw_clamp/s/^\\(X[^ ]*\\) VSS \\([^ ]* [^ ]* [^ ]* sg13_[lh]v_pmos\\)/\\1 vsink \\2/" loop_cells_own.spice
+shell cp run.sp loop_own.cir
+shell sed -i -e "/^\.control/,/^\.endc/d" -e "s/^\.include cells\.spice/.include loop_cells_own.spice/" loop_own.cir
+
+* SWEEP COPY
+* A capacitor has no part in the DC solution, so the sweep copy leaves Xcc
+* out. At ss_cold the rectifier's pump nodes fail Newton at every point, which
+* then falls back to a transient from 0 V of 10 us, and in it Xcc couples the
+* step of VSTORE onto G, where the restore sink takes milliseconds to remove it.
+shell cp loop_cells_own.spice loop_cells_sweep.spice
+shell sed -i -e "/^\.subckt dw_clamp /,/^\.ends dw_clamp/s/^Xcc /*Xcc /" loop_cells_sweep.spice
+shell cp loop_own.cir loop_sweep.cir
+shell sed -i -e "s/^\.include loop_cells_own\.spice/.include loop_cells_sweep.spice/" loop_sweep.cir
+source loop_sweep.cir
+
+* SINK SWEEPS
+* Up from well below the knee, then down from 1.6 V with a fresh operating
+* point. With every node of the loop held by a restoring current the two
+* sweeps are the same curve. Each fallback point at ss_cold takes about 5 s, so
+* the step is 10 mV and the crossings are read on the logarithm of the current.
+dc Vforce 0.6 1.6 0.01
 let isink = -i(Vforce)
-meas dc iload find isink at=1.0
-let ilimit = isink - iload
-meas dc knee_v when ilimit=1e-8
-meas dc vstore_40ua_v when ilimit=4e-5
+let own = i(v.xdut.xclamp.vown)
+let own_log = log10(abs(own) + 1e-18)
+let gate = v(xdut.xclamp.g)
+let gain = deriv(gate)
+meas dc knee_v when own_log=-8
+meas dc gate_knee_v find gate at=knee_v
+meas dc vstore_1ua_v when own_log=-6
+meas dc vstore_40ua_v when own_log=-4.39794
+meas dc own_110 find own at=1.1
+meas dc own_115 find own at=1.15
 meas dc i_110 find isink at=1.1
+meas dc lim_knee_v find v(xdut.lim) at=knee_v
+meas dc gain_knee find gain at=knee_v
+meas dc gain_1ua find gain at=vstore_1ua_v
+meas dc feed_40u find isink at=vstore_40ua_v
+let own_110_na = own_110*1e9
+let own_115_na = own_115*1e9
 let i_110_na = i_110*1e9
-print knee_v vstore_40ua_v i_110_na
-set load_at_1v = "$&iload"
+let knee_above_lim_v = knee_v - lim_knee_v
+print knee_v knee_above_lim_v vstore_40ua_v own_110_na own_115_na i_110_na gain_knee gain_1ua
+set knee = "$&knee_v"
+set hold_feed = "$&feed_40u"
+set points = ( "$&knee_v" "$&vstore_1ua_v" "$&vstore_40ua_v" )
+set upplot = $curplot
+
+dc Vforce 1.6 0.6 -0.01
+let own = i(v.xdut.xclamp.vown)
+let own_log = log10(abs(own) + 1e-18)
+meas dc knee_down_v when own_log=-8
+meas dc vstore_40ua_down_v when own_log=-4.39794
+let count = length(own)
+let gate_down = v(xdut.xclamp.g)
+let index = 0
+while index < count
+  let gate_down[index] = v(xdut.xclamp.g)[count - 1 - index]
+  let index = index + 1
+end
+let sweep_gate_diff_mv = vecmax(abs(gate_down - {$upplot}.gate))*1000
+let sweep_knee_diff_mv = abs(knee_down_v - {$upplot}.knee_v)*1000
+let sweep_40ua_diff_mv = abs(vstore_40ua_down_v - {$upplot}.vstore_40ua_v)*1000
+print sweep_gate_diff_mv sweep_knee_diff_mv sweep_40ua_diff_mv
+
+* RELEASE
+* The feed holds the limiter at 40 uA, then drops to zero in 20 ns as when the
+* tone stops. The figure runs from VSTORE falling through the knee to the last
+* fall of the limiter's sink through 10 nA. It is negative when the sink is
+* already below 10 nA as VSTORE passes the knee. A sink still above 10 nA at
+* the end prints released = 0 and the time to the end as a lower bound.
+shell cp loop_own.cir loop_release.cir
+shell sed -i -e "s/^Vforce VSTORE 0 dc 1\.0/Ifeed 0 VSTORE pwl(0 $hold_feed 2u $hold_feed 2.02u 0)/" loop_release.cir
+source loop_release.cir
+tran 2n 12u 0 2n
+let sink = i(v.xdut.xclamp.vsink)
+meas tran vstore_hold_v find v(VSTORE) at=2u
+meas tran vstore_min_v min v(VSTORE) from=2u
+meas tran t_knee when v(VSTORE)=$knee fall=1
+meas tran sink_end find sink at=12u
+if sink_end < 1e-8
+  meas tran t_release when sink=1e-8 fall=last
+  let release_ns = (t_release - t_knee)*1e9
+  let released = 1
+else
+  let release_ns = (12u - t_knee)*1e9
+  let released = 0
+end
+print vstore_hold_v vstore_min_v release_ns released
+destroy
 
 * BROKEN COPIES
-* The operating point starts from VSTORE at 1.3 V. From below it can settle in
-* the detector's switching region near 1.02 V, which is not the limiter's loop.
 * Each copy of the macro has dw_clamp cut at one node inside the loop, with a
 * series voltage source and a shunt current source at the cut for Middlebrook's
 * double injection. Side x is driven by the cut, side y drives it. A copy whose
@@ -71,12 +151,20 @@ shell cp cells.spice loop_cells_sense.spice
 shell sed -i -e "/^\.subckt dw_clamp /,/^\.ends dw_clamp/s/^Xpd sp sp VSTORE VSTORE /Xpd sp sp vx vx /" -e "/^\.subckt dw_clamp /,/^\.ends dw_clamp/s/^Xcc VSTORE g /Xcc vx g /" -e "/^\.subckt dw_clamp /,/^\.ends dw_clamp/s/^Xf VSTORE LIM /Xf vx LIM /" -e "/^Xpd sp sp vx vx /a Vinj vx VSTORE dc 0 ac 1" -e "/^Xpd sp sp vx vx /a Iinj 0 vx dc 0 ac 0" loop_cells_sense.spice
 foreach cut gate source sense
   shell cp run.sp loop_{$cut}.cir
-  shell sed -i -e "/^\.control/,/^\.endc/d" -e "s/^\.include cells\.spice/.include loop_cells_{$cut}.spice/" -e "s/^Vforce VSTORE 0 dc 1\.0/Ifeed 0 VSTORE dc 10n/" -e "/^Ifeed 0 VSTORE /a .nodeset v(VSTORE)=1.3" loop_{$cut}.cir
+  shell sed -i -e "/^\.control/,/^\.endc/d" -e "s/^\.include cells\.spice/.include loop_cells_{$cut}.spice/" -e "s/^Vforce VSTORE 0 dc 1\.0/Vforce choke 0 dc 1.0/" -e "/^Vforce choke 0 /a Lchoke choke VSTORE 1e9" loop_{$cut}.cir
 end
 
 * LOOP GAIN
 * T = (Tv Ti - 1)/(Tv + Ti + 2), with Tv = -v(y)/v(x) from the voltage
-* injection and Ti = i(y)/i(x) from the current injection.
+* injection and Ti = i(y)/i(x) from the current injection. VSTORE is held
+* through a 1 GH choke at the points of the sweep where the limiter itself
+* takes 10 nA, 1 uA or 40 uA. A current feed let the operating point settle in
+* the detector's switching region near 1.0 V, and the choke is open at 1 Hz.
+* The phase is taken relative to its value at 1 Hz and wrapped to +/-180
+* degrees, since the cuts inside the sense start at -180 with this sign
+* convention. A loop gain that
+* stays below one has no crossover and cannot meet -1, so that case prints its
+* peak gain and counts as 90 degrees.
 set xnodes = ( xdut.xclamp.gx xdut.xclamp.spx xdut.xclamp.vx )
 set ynodes = ( xdut.xclamp.g xdut.xclamp.sp vstore )
 set pm_list = ( )
@@ -86,15 +174,16 @@ foreach cut gate source sense
   shift xnodes
   shift ynodes
   source loop_{$cut}.cir
-  set limits = ( 1e-8 1e-6 4e-5 )
+  set levels = ( $points )
   foreach feed 10n 1u 40u
-    let feed_total = $load_at_1v + $limits[1]
-    shift limits
-    alter ifeed dc = $&feed_total
+    set level = $levels[1]
+    shift levels
+    alter vforce dc = $level
     alter v.xdut.xclamp.vinj acmag = 1
     alter i.xdut.xclamp.iinj acmag = 0
     op
     set vdc = "$&v(vstore)"
+    set gdc = "$&v(xdut.xclamp.g)"
     ac dec 20 1 10g
     let tv = -v($ynode)/v($xnode)
     set vplot = "$curplot"
@@ -108,13 +197,22 @@ foreach cut gate source sense
     let tmag = mag(t)
     let tph = 180/pi*cph(t)
     let t0 = tmag[0]
-    meas ac f_cross when tmag=1 fall=last
-    meas ac ph_cross find tph at=f_cross
-    let pm = 180 + ph_cross
+    let tpeak = vecmax(tmag)
+    if tpeak > 1
+      meas ac f_cross when tmag=1 fall=last
+      meas ac ph_cross find tph at=f_cross
+      let phase_shift = ph_cross - tph[0]
+      let phase_shift = phase_shift - 360*floor((phase_shift + 180)/360)
+      let pm = 180 - abs(phase_shift)
+      echo "f_{$cut}_{$feed}_hz = $&f_cross"
+    else
+      let pm = 90
+      echo "tpeak_{$cut}_{$feed} = $&tpeak"
+    end
     echo "pm_{$cut}_{$feed}_deg = $&pm"
-    echo "f_{$cut}_{$feed}_hz = $&f_cross"
     echo "t0_{$cut}_{$feed} = $&t0"
     echo "vstore_{$cut}_{$feed}_v = $vdc"
+    echo "gate_{$cut}_{$feed}_v = $gdc"
     set pm_list = ( $pm_list $&pm )
   end
 end

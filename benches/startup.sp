@@ -41,13 +41,13 @@ Rstore store_drive vstore 1k
 
 .control
 set num_threads=1
-save v(vstore) v(wake) @n.xdut.xdet.xna.nsg13_lv_nmos[ids]
+save v(vstore) v(wake) @n.xdut.xdet.xna4.nsg13_lv_nmos[ids]
 
 * FAST RAMP
 tran 20n 300u
 meas tran wake_fast max v(wake) from=20u to=300u
 meas tran vstore_fast max v(vstore) from=20u to=300u
-meas tran bias_fast find @n.xdut.xdet.xna.nsg13_lv_nmos[ids] at=31u
+meas tran bias_fast find @n.xdut.xdet.xna4.nsg13_lv_nmos[ids] at=31u
 let bias_fast_na = bias_fast*1e9
 set bias_fast_na = "$&bias_fast_na"
 set wake_fast = "$&wake_fast"
@@ -55,11 +55,11 @@ set wake_fast = "$&wake_fast"
 * SLOW RAMP
 alterparam tramp=1m
 reset
-save v(vstore) v(wake) @n.xdut.xdet.xna.nsg13_lv_nmos[ids]
+save v(vstore) v(wake) @n.xdut.xdet.xna4.nsg13_lv_nmos[ids]
 tran 200n 1.3m
 meas tran wake_slow max v(wake) from=20u to=1.3m
 meas tran vstore_slow max v(vstore) from=20u to=1.3m
-meas tran bias_slow find @n.xdut.xdet.xna.nsg13_lv_nmos[ids] at=1.03m
+meas tran bias_slow find @n.xdut.xdet.xna4.nsg13_lv_nmos[ids] at=1.03m
 let bias_slow_na = bias_slow*1e9
 
 let wake_fast = $wake_fast

@@ -41,6 +41,8 @@ Vstore store_drive 0 pwl(0 {vstart} 20u {vlow} {tstep} {vlow} {tstep+tedge} {vhi
 Rstore store_drive vstore 10k
 
 * The detector runs on 0.3 to 5 nA, so abstol is set below the default 1 pA.
+* Each ramp stops once WAKE is high. At ff_hot the fine ramp lost its step at rfin about
+* 20 us after WAKE rose, which voided the run.
 .option abstol=1e-15 chgtol=1e-16
 
 .control
@@ -54,7 +56,9 @@ alterparam vhigh=1.4
 alterparam tstep=40u
 alterparam tedge=1.4m
 reset
+stop when v(wake) > 1.0
 tran 200n 1.47m
+delete all
 let wake_ratio = v(wake) / v(vdd)
 meas tran t_coarse when wake_ratio=0.5 rise=1 td=5u
 meas tran vth_coarse find v(vstore) at=t_coarse
@@ -68,7 +72,9 @@ alterparam vhigh=$&fine_high
 alterparam tstep=100u
 alterparam tedge=4m
 reset
+stop when v(wake) > 1.0
 tran 200n 4.1m
+delete all
 let wake_ratio = v(wake) / v(vdd)
 meas tran t_trip when wake_ratio=0.5 rise=1 td=5u
 meas tran vth_v find v(vstore) at=t_trip

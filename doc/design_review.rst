@@ -82,3 +82,128 @@ column names the bench or run of this project that covers the finding today.
      - The code nearest 915 MHz is picked by AC at each corner, and 0.5 dB of detuning is in the
        budget.
      - ``sens``, ``whole`` and ``clamp`` pick the code by AC and print it with its resonance.
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read netlist by netlist against its CI figures, and the plan was changed
+where it could not close the corners. The last column names the test or run of this project
+that covers each finding today, and says where nothing does yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The bank's thin-oxide switches tunnel from their gates, so the host drew 281 nA (armed)
+       and 286 nA (PD) at ff_hot against 50 nA.
+     - serious
+     - Span cut to about 0.85 pF, switch gates held near 1.0 V by a drive inside dw_tune, bank
+       loss budgeted at the code nearest 915 MHz, dw_tune at most 20 nA of host current.
+     - ``ihost`` at code 0 and 15 at every corner; ``tune`` prints the gate level, the loss at
+       the code nearest 915 MHz and that code at every corner; ``tune_drive`` prints the gate
+       level across TUNE edges.
+   * - R2
+     - The limiter had no gain: its knee sat at 1.01 V at ff_hot, it sank 368 nA at 1.1 V there,
+       and it released only by leakage.
+     - serious
+     - A limiter that senses VSTORE against LIM with voltage gain onto the shunt gate, a
+       capacitive path for fast steps and a release within 1 us.
+     - ``loop`` (knee, VSTORE at 40 uA, current at 1.1 V, phase margin) and ``clamp`` at every
+       corner. The release time has no bench yet.
+   * - R3
+     - The detector's stack ran on nMOS off-leakage and settled in tens of us, so its trip lagged
+       a ramp, DC sweeps through the Schmitt's jump failed, and ss_cold drifted and spread.
+     - serious
+     - A gate-tunnelling bias with a bounded spread, fast stack nodes, a compensated trip, and
+       the trip found on a transient ramp.
+     - ``trim`` (transient ramp at 1 mV/us, 10 mismatch samples) and ``startup`` (bias current
+       at the end of each ramp) at every corner. The crossing runs at ss 70 C and ff 0 C are not
+       run yet.
+   * - R4
+     - The whole bench's host model had a second operating point with PD high from the start.
+     - serious
+     - The PD timer is enabled only after the reset pulse.
+     - ``whole`` at tt (function_typical).
+   * - R5
+     - RF transients ran about a minute per simulated us, and CI took about an hour.
+     - serious
+     - Solver options chosen against a gear, reltol 1e-4 reference, simulated time budgeted per
+       bench, CI time measured on a clean clone.
+     - The README's run-time table and the summed CPU time that ``make check`` prints.
+   * - R6
+     - The clamp bench's DC knee sweep gave a figure once and none the next time.
+     - moderate
+     - Knee and trip found by methods that converge, each run twice at ss_cold.
+     - ``loop`` finds the knee by a DC sweep up from 0.6 V and ``trim`` by a transient. The two
+       repeat runs at ss_cold are not recorded yet.
+   * - R7
+     - The whole run starts near the trip and does not show a charge from a partial VSTORE.
+     - minor
+     - Kept for CI time, with a longer run at tt as a make target.
+     - Not covered yet: the make target is not written.
+   * - R8
+     - The rectifier's isolated p-wells, their ring and the substrate ties must be drawn so that
+       LVS sees each well as its diode's bulk (LU.b).
+     - moderate
+     - A stage tile with its well, ring and ties, repeated 16 times.
+     - Not covered yet: the dw_rect layout and the LU.b script are not built (signoff/pending).
+   * - R9
+     - A mirror multiplies current but not slope, so at ff_hot 0 dBm would hold VSTORE at 1.50
+       to 1.72 V.
+     - serious
+     - A voltage gain of 5 or more onto the shunt gate, 40 uA at 1.45 V or less.
+     - ``loop`` prints VSTORE at 40 uA, ``clamp`` the strong-signal figure, at every corner.
+   * - R10
+     - A gate level made as VDD less a device drop is lower at ss_cold than at ff_hot, and
+       holding 2.5 R_LP at code 15 costs more switch than the host budget allows.
+     - serious
+     - Gate level 1.0 V +/-50 mV from a reference, loss at the code nearest 915 MHz.
+     - ``tune`` and ``tune_drive`` print the gate level at every corner; ``ihost`` at ff_hot.
+   * - R11
+     - The whole run cannot show WAKE at ss_cold in 20 us from below the trip.
+     - serious
+     - whole starts un-tripped 30 mV below the trip and steps VSTORE to 25 mV above it with the
+       tone on.
+     - ``whole`` at every corner (function), ``wake`` at ss_cold.
+   * - R12
+     - A short sens run from 1.09 V barely leaves its start when the output time constant is
+       1 ms.
+     - serious
+     - Two runs from 1.06 and 1.14 V, and the level where the VSTORE slope crosses zero.
+     - ``sens`` at every corner. The long comparison run at tt is listed in the README.
+   * - R13
+     - The bank loss costs 0.79 dB, leaving about 0.25 dB at ss_cold.
+     - moderate
+     - VSTORE load at 1.1 V at ss_cold held to 3 nA.
+     - ``sens`` prints the load at 1.1 V (load_110_na) at every corner.
+   * - R14
+     - A sense taken at LIM puts a slow stack node inside the limiter loop.
+     - moderate
+     - VSTORE sensed directly, LIM a reference, the loop broken at each node inside it.
+     - ``loop`` breaks the loop at the shunt gate, the sense source and VSTORE, at 10 nA, 1 uA
+       and 40 uA.
+   * - R15
+     - At 0 dBm from 0 V the first limiter parked VSTORE at 0.45 V, so a strong tone never woke
+       the radio while the strong-signal row read as met.
+     - serious
+     - A limiter that releases, and WAKE from the 0 V start held by a row of our own.
+     - ``clamp`` at every corner, row strong_signal_wake.
+   * - R16
+     - The 64 mV of ripple at 0 dBm is RF fed through the last pump cap and diode, not loop
+       ringing.
+     - serious
+     - VSTORE filtered from the RF at strong signal.
+     - The rectifier's last stage feeds the store through 2.2 kohm with 0.5 pF at its output;
+       ``clamp`` (limiter_stability) at every corner.
+   * - R17
+     - The level shifter's latch has no unique DC state, and a bench came up with WAKE high.
+     - moderate
+     - A PD pulse at the start of every bench that reads WAKE.
+     - ``clamp``, ``whole`` and ``wake`` start with a PD pulse, and ``startup`` ramps VDD with PD
+       asserted. The power-up state with VDD ramping and PD low is not shown by any bench yet.

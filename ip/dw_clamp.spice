@@ -14,33 +14,47 @@ Xrc VSS LIM r r sg13_lv_pmos w=0.15u l=10u
 * SENSE
 * VSTORE is sensed through one lv diode and the thick-oxide input. Their two
 * pMOS thresholds are matched by the nMOS thresholds of the gain stack, which
-* holds the knee at LIM + 0.81 V over process and temperature.
-Xpd sp sp VSTORE VSTORE sg13_lv_pmos w=0.15u l=10u     ; weak diode, 0.2 V of the offset
-Xs g r sp sp sg13_hv_pmos w=0.3u l=12u                 ; input, weak inversion up to 40 uA
+* holds the knee near LIM + 0.82 V at tt and ff_hot.
+Xpd sp sp VSTORE VSTORE sg13_lv_pmos w=1u l=40u        ; long, sets the knee height
+Xs g r sp sp sg13_hv_pmos w=2.5u l=4u                  ; 0.35 nA at the knee at tt
 
 * GAIN STACK
-* Eleven diodes in series turn the sense current into a shunt gate voltage with
-* eleven times the slope of one diode, so the gain from VSTORE to G is 5 or
-* more at tt and ss_cold. Their bodies sit on VSS, which widens the upper drops.
-Xd1 g g k1 VSS sg13_lv_nmos w=0.3u l=8u
-Xd2 k1 k1 k2 VSS sg13_lv_nmos w=0.3u l=8u
-Xd3 k2 k2 k3 VSS sg13_lv_nmos w=0.3u l=8u
-Xd4 k3 k3 k4 VSS sg13_lv_nmos w=0.3u l=8u
-Xd5 k4 k4 k5 VSS sg13_lv_nmos w=0.3u l=8u
-Xd6 k5 k5 k6 VSS sg13_lv_nmos w=0.3u l=8u
-Xd7 k6 k6 k7 VSS sg13_lv_nmos w=0.3u l=8u
-Xd8 k7 k7 k8 VSS sg13_lv_nmos w=0.3u l=8u
-Xd9 k8 k8 k9 VSS sg13_lv_nmos w=0.3u l=8u
-Xd10 k9 k9 k10 VSS sg13_lv_nmos w=0.3u l=8u
-Xd11 k10 k10 VSS VSS sg13_lv_nmos w=0.3u l=8u
+* Eleven diodes in series turn the sense current into a shunt gate voltage. At
+* the knee each has under 0.1 V across it, so the stack acts as a resistor.
+* With the restore sink below, the gain from VSTORE to G is about 10 at tt and
+* 6 at ff_hot.
+Xd1 g g k1 VSS sg13_lv_nmos w=0.5u l=4u
+Xd2 k1 k1 k2 VSS sg13_lv_nmos w=0.5u l=4u
+Xd3 k2 k2 k3 VSS sg13_lv_nmos w=0.5u l=4u
+Xd4 k3 k3 k4 VSS sg13_lv_nmos w=0.5u l=4u
+Xd5 k4 k4 k5 VSS sg13_lv_nmos w=0.5u l=4u
+Xd6 k5 k5 k6 VSS sg13_lv_nmos w=0.5u l=4u
+Xd7 k6 k6 k7 VSS sg13_lv_nmos w=0.5u l=4u
+Xd8 k7 k7 k8 VSS sg13_lv_nmos w=0.5u l=4u
+Xd9 k8 k8 k9 VSS sg13_lv_nmos w=0.5u l=4u
+Xd10 k9 k9 k10 VSS sg13_lv_nmos w=0.5u l=4u
+Xd11 k10 k10 VSS VSS sg13_lv_nmos w=0.5u l=4u
+
+* GATE RESTORE
+* G is pulled to VSS by a constant sink, so it has one operating point even
+* where the stack carries fA. The mirror's input is the gate tunnelling of
+* Xlk (15 pA at ss_cold, 260 pA at ff_hot). Its output is thin oxide on
+* purpose: it sinks 31 pA at ss_cold and 2.3 nA at ff_hot, where its leakage
+* acts as a current-source load on G. With no restore sink the gain at ff_hot
+* was 2.7, since the stack has only 0.22 V across it there.
+Xlk VSTORE a VSTORE VSTORE sg13_lv_pmos w=1u l=1u      ; 1 um2 of oxide
+Xna a a VSS VSS sg13_lv_nmos w=0.3u l=2u
+Xnr g a VSS VSS sg13_lv_nmos w=0.3u l=2u               ; 170 pA at tt
 
 * SHUNT
 * Thick oxide, because a thin-oxide shunt of this width leaks 16 nA at ff_hot
 * with its gate at 0 V.
-Xsh VSTORE g VSS VSS sg13_hv_nmos w=10u l=0.45u ng=2     ; 40 uA at 0.7 to 0.85 V of gate
-* Carries fast VSTORE steps onto G. It is about five shunt gates, which keeps
-* the lag of the slow gain path within the phase budget.
-Xcc VSTORE g cap_cmim w=12u l=12u
+Xsh VSTORE g VSS VSS sg13_hv_nmos w=10u l=0.45u ng=2     ; 40 uA at 0.67 V of gate at ff_hot, 0.76 V at tt
+* Carries fast VSTORE steps onto G. It is the smallest that keeps 45 degrees
+* at 10 nA at tt (5 um gave 40). It is no larger because its charge during a
+* rise stays on G against the restore current alone: at 7 um a 20 nA charge
+* lifted G to 0.37 V and the shunt took 5.7 nA.
+Xcc VSTORE g cap_cmim w=5.5u l=5.5u
 
 * DETUNE
 * The switch hangs on a series cap. A switch straight on RFX would conduct on

@@ -157,3 +157,138 @@ finds no knee, and the run from the knee can't start. With a 1 kohm resistor in 
 switch for the sweep, the fallback points gave a knee of 1.036 V, 0.2 nA at 1.1 V and 660 uA at
 1.45 V, which are not a usable limiter curve. This is not fixed. The limiter's redesign with
 gain and its own loop bench will replace this sweep.
+
+## Bank gate drive on a slow reference
+
+The drive for the bank's switch gates regulates its supply with a loop biased on pA to nA, too
+slow to supply the charge of newly selected gates after a TUNE edge. A 10.1 pF reservoir on the
+supply now gives that charge; all four bits switching on at once dip it by about 40 mV
+(tune_drive bench).
+
+## Thin-oxide pass device in the gate drive
+
+A thin-oxide pass device in the drive leaked at ff_hot. It is a thick-oxide pMOS (0.15 um by
+8 um) now.
+
+## Gain lost in the gate drive's follower
+
+A plain source follower lost gain in the drive. The drive uses a flipped follower.
+
+## Short mirrors in the gate drive
+
+Mirrors of 2 um length in the drive moved the gate level through drain-induced barrier
+lowering. They were lengthened.
+
+## Operating point of the gate drive with the default gmin
+
+With the default gmin of 1 pS the operating point at ss_cold converged with the drive's
+reference collapsed and the gates off, because every current in the drive is a few pA. gmin
+is 1 fS for every bench (signoff/didwake.toml, [spice] options).
+
+## Bank loss without a fixed capacitor
+
+With the span cut to about 0.85 pF and no fixed capacitor, the code nearest 915 MHz moved up
+the bank and its loss resistance fell under 5 R_LP. A fixed 315 fF shunt holds the span's
+bottom, so that code sits near the middle at tt.
+
+## Self-cascode reference of the detector
+
+The detector's first reference in this issue was a self-cascode, which was dropped. The trip
+is now LIM less a thin-oxide nMOS drop plus a thick-oxide pMOS drop, two pairs whose threshold
+voltages track over process.
+
+## Tunnelling bias device wired as a diode
+
+The gate-tunnelling bias device was first wired wrongly. Its channel and body are on VSTORE
+and its gate is the bias node, so it carries only tunnelling current.
+
+## Trim bits sharing one element
+
+The first trim shared elements between bits. Each bit now switches its own element, so every
+set bit raises LIM and the trip. The code order is still not monotonic from 3 to 4 at ff
+(signoff/pending).
+
+## Long mirrors in the detector's stack
+
+Long-channel mirrors in the stack settled slowly at ss_cold. Their lengths were cut, but node h
+still reads a time constant of 4.2 us at ss_cold against 2 us (signoff/pending).
+
+## Time step at the Schmitt's jump
+
+The trim ramp lost its step size in the Schmitt's regenerative jump at tt and stopped. The
+transient's step is capped at 0.5 us.
+
+## Operating point at 0.8 V at ss_cold
+
+The trim ramp started from an operating point at 0.8 V, which fails in the rectifier at
+ss_cold. The ramp starts at 0 V and reaches 0.8 V in 20 us, then holds for 40 us.
+
+## Follower wells of the limiter reference
+
+The followers that make LIM and the comparator's level shifter need their bulk on their
+source, so they sit in isolated p-wells as in the rectifier.
+
+## Limiter gain lost at ff_hot
+
+Three attempts at a gain of 5 from VSTORE to the shunt gate at ff_hot gave 1.7, 2.7 to 4.7 and
+2.9 (loop bench DC sweep, with LIM held at 0.5 V by a stand-in). The gain at ff_hot stayed unmet
+in the limiter's first cut.
+
+## Shunt gate with no DC level
+
+In the whole macro the limiter's shunt gate g had no restoring path: the eleven-diode stack
+carries about 2 fA at 0 V and 50 pA at 0.55 V (tt), while the 12 um by 12 um capacitor from
+VSTORE couples about 0.85 of every rise onto g. A 20 nA charge from 0 V reached only 0.50 V in
+200 us at tt (0.85 V with the shunt removed), the trim ramp pumped g to 0.66 V so that the
+shunt sank up to 35 uA and codes 6 and 7 never tripped, the clamp bench from 0 V at 0 dBm
+parked VSTORE at 0.74 V, and operating points at ss_cold converged with g near 0.9 V and
+14.9 uA sunk at 1.0 V. The block bench had held LIM at a fixed 0.5 V and started from an
+operating point, so it never ramped VSTORE from below. The limiter's second cut gives g a
+restoring current; its figures are in the README.
+
+## Charge drawn at the detector's trip
+
+With 20 nA fed into VSTORE from 0 V, VSTORE fell from 1.0 V to 0.66 V within 20 us of the trip
+at tt (code 7, shunt held off), so DET could not hold. dw_ls takes no current from VSTORE. The
+detector's second output inverter was not starved, and its input fell through mid-rail at nA
+rates, so it drew up to 228 nA of crowbar current and then 30 to 40 nA. Its pull-down now goes
+through a stack of four bias units, as the first inverter's pull-up is starved, and the node
+drops 4.2 mV at the trip at tt and 4.0 mV at ss_cold. At ff_hot the same feed never reaches the
+trip, because dw_det draws about 17 nA below it (signoff/pending).
+
+## Mirror copies at ff_hot
+
+A single 0.3 um by 2 um unit as the bias reference ran at 16 to 52 mV of gate at ff_hot with its
+drain in triode, so each copy carried 1.4 to 3 times the reference. A single longer device does
+not scale either (0.3 um by 8 um carried 0.8 to 1.4 times a 0.3 um by 2 um unit, not a quarter).
+Every mirror on the bias node is a series stack of the same unit now: four units carry one bias
+current and eight carry half.
+
+## False trip at 0.3 V
+
+A thin-oxide pull-down in the first output inverter leaked more than its starved pull-up at low
+VSTORE, so DET rose at VSTORE 0.30 V at ss_cold and ff_hot. It is thick oxide now.
+
+## Slow wake after a step
+
+A VSTORE step couples through the tunnelling device's oxide into the bias node, so the bias ran
+about four times high, lifted node h by about 65 mV and held the comparator off until the bias
+settled, 18 us at tt. A 6 um by 6 um cap from pb to VSTORE holds the mirror's gate to the step
+(2 um by 2 um did nothing), and wake reads 0.9 us at tt. That cap then kept the first inverter's
+pull-up off during a 1 us power-up, so DET rose (WAKE 1.2 V at tt); a 2 um by 2 um cap from cb to
+VSTORE holds DET low there. At 5 um by 5 um that cap took 15 mV from VSTORE at the trip.
+
+## Operating point of the store-current bench
+
+The comparator's level shifter at 12 um length made the store-current bench's operating point
+at tt land in a wrong state (11.6 uA). It is 10 um long.
+
+## Time step after WAKE at ff_hot
+
+The wake bench at ff_hot stopped with "timestep too small" about 20 us after WAKE rose, which
+voided the run. Each ramp now stops once WAKE is high.
+
+## Host level read before the clamp bench had a vector for it
+
+The clamp bench read the host level from an operating point, but its save list held no v(vdd)
+vector, so the run stopped. The level is now averaged over the first us of the 0 V run.
