@@ -87,6 +87,7 @@ alterparam tb = 60u
 alterparam vc = 0.8
 alterparam tc = 660u
 alterparam vd = 1.4
+alterparam vstart = 0
 alterparam vstage = 0
 reset
 * The detector runs on 0.3 to 5 nA, so the trip ramps use the threshold bench's
@@ -124,6 +125,7 @@ alterparam trim1 = $&b1
 alterparam trim0 = $&b0
 let vs = $vth_corner - 0.03
 let vu = $vth_corner + 0.025
+alterparam vstart = $&vs
 alterparam va = $&vs
 alterparam ta = 26n
 alterparam vb = $&vs

@@ -114,8 +114,9 @@ that covers each finding today, and says where nothing does yet.
      - serious
      - A limiter that senses VSTORE against LIM with voltage gain onto the shunt gate, a
        capacitive path for fast steps and a release within 1 us.
-     - ``loop`` (knee, VSTORE at 40 uA, current at 1.1 V, phase margin) and ``clamp`` at every
-       corner. The release time has no bench yet.
+     - ``loop`` (knee, VSTORE at 40 uA, own current at 1.1 V, gain, sweeps up and down, release
+       time, phase margin), ``charge`` (the limiter's sink while VSTORE charges from 0 V) and
+       ``clamp`` at every corner. No row holds the release time or the charge figures yet.
    * - R3
      - The detector's stack ran on nMOS off-leakage and settled in tens of us, so its trip lagged
        a ramp, DC sweeps through the Schmitt's jump failed, and ss_cold drifted and spread.

@@ -17,45 +17,67 @@ Q 40) lift the 50 ohm port to the coil's loss resistance, which the rectifier's 
 
 ## Results
 
-All figures come from the schematic with estimated wire loads, since no block is drawn yet. They
-were read from the clean-clone CI run of commit b51d566 (`.ci/run` with an empty HOME, every
-bench at tt, ss_cold and ff_hot), whose blocks and benches are those of this commit. The model
-is not built, so no figure here comes from it. Every missed figure is listed in signoff/pending
-with its reason.
+All figures come from the schematic with estimated wire loads, since no block is drawn yet, and
+none comes from the model, which is not built. Unless a line says otherwise they were read from
+the clean-clone CI run of commit 72e0c4b (`.ci/run` with an empty HOME), whose blocks are those
+of this commit. That run was stopped during its last clamp run at ss_cold, so it gave no verdict.
+Every missed figure is listed in signoff/pending with its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Sensitivity, VSTORE at -18 dBm | at least 1.1 V | 1.185 V | 1.103 V | 1.037 V, missed |
-| Lowest resonance | at most 840 MHz | 769.2 MHz | 738.7 MHz | 803.9 MHz |
-| Highest resonance | at least 990 MHz | 1098.2 MHz | 1071.3 MHz | 1127.3 MHz |
-| Threshold after trim at 27 C | 0.9 to 1.1 V | 1.009 V | 0.859 V, missed | 1.073 V |
-| The same, 10 mismatch samples | 0.9 to 1.1 V | 0.983 to 1.015 V | 0.585 to 1.013 V, missed | 1.037 to 1.079 V |
-| VSTORE current at 1.0 V | at most 10 nA | 3.29 nA | | |
-| Host current, armed | at most 50 nA | | | 281 nA, missed |
-| Host current, PD | at most 50 nA | | | 286 nA, missed |
-| WAKE after threshold + 20 mV | at most 50 us | 27.5 us | no value, missed | 2.2 us |
-| VSTORE at 0 dBm | at most 1.5 V | 1.476 V | no value, missed | 1.323 V |
-| VSTORE ripple at 0 dBm | at most 50 mV | 64.0 mV, missed | no value, missed | 70.4 mV, missed |
-| WAKE during the start-up ramps | at most 0.1 V | 1.0 uV | 0.55 uV | 6.9 uV |
-| Whole circuit at -18 dBm, WAKE then PD | 1 | 1 | 0, missed | 1 |
+| Sensitivity, VSTORE at -18 dBm | at least 1.1 V | 1.371 V | no value, missed | 1.748 V |
+| Lowest resonance | at most 840 MHz | 794.3 MHz | 1002.7 MHz, missed | 829.7 MHz |
+| Highest resonance | at least 990 MHz | 1035.5 MHz | 1002.9 MHz | 1071.5 MHz |
+| Threshold after trim at 27 C | 0.9 to 1.1 V | 0.997 V | 1.001 V | 1.026 V |
+| The same, 10 mismatch samples | 0.9 to 1.1 V | 0.988 to 1.019 V | 0.987 to 1.004 V | 0.969 to 1.026 V |
+| VSTORE current at 1.0 V | at most 10 nA | 4.61 nA | | |
+| Host current, armed | at most 50 nA | | | 20.3 nA |
+| Host current, PD | at most 50 nA | | | 23.1 nA |
+| WAKE after threshold + 20 mV | at most 50 us | 0.96 us | 2.05 us | 9.26 us |
+| VSTORE at 0 dBm | at most 1.5 V | 1.254 V | no value, missed | 1.819 V, missed |
+| VSTORE ripple at 0 dBm | at most 50 mV | 71.1 mV, missed | no value, missed | 363 mV, missed |
+| WAKE during the start-up ramps | at most 0.1 V | 0.78 uV | 0.44 uV | 5.7 uV |
+| Whole circuit at -18 dBm, WAKE then PD | 1 | 1 | no value, missed | 0, missed |
 | Model against transistors at -20 dBm | at most 10% | not built | | |
-| Sensitivity at -24 dBm (stretch) | at least 1.1 V | 1.007 V, missed | | |
+| Sensitivity at -24 dBm (stretch) | at least 1.1 V | 0.814 V, missed | | |
+| Limiter phase margin (own row) | at least 45 degrees | 47.2 | no value, missed | 54.0 |
+| WAKE from VSTORE at 0 V at 0 dBm (own row) | 1 | 1 (3.83 us) | no value, missed | 1 (3.42 us) |
 
-In the whole run at tt the tone starts with VSTORE 20 mV below the trip, and WAKE rises 14.1 us
-into the tone (7.4 us at ff_hot). The host's PD follows 1 us later and clears it. At ss_cold the
-whole bench's DC sweep put the trip at 0.793 V, and VSTORE rose only from 0.766 V to 0.791 V in
-the 20 us of tone, so WAKE never rose.
+Every ss_cold figure marked "no value" has one cause. At ss, 0 C no operating point of the whole
+macro converges in Newton, gmin or source stepping, so ngspice falls back to its transient
+operating point. The rectifier's pump nodes are what fail: with the rectifier removed the loop
+bench's sweep converges. The fallback then either fails itself (sens, whole, clamp and loop at
+ss_cold stop with "timestep too small") or lands the bank's gate drive, which runs on pA, in the
+state with the gates off, which is why the lowest resonance at ss_cold reads 1002.7 MHz. The
+first circuit's benches at ss_cold used the same fallback, but its bank had no such drive.
 
-The threshold at ss_cold comes from DC sweeps that do not converge near the Schmitt's jump,
-where about 90 points of each sweep fall back to ngspice's transient operating point. No point
-of the clamp bench's knee sweep converges at ss_cold, so it finds no knee, so its run from the knee can't start
-and the 0 dBm rows have no value there. The wake bench at ss_cold saw no WAKE on its coarse ramp
-from 0.7 to 1.4 V, so its fine ramp had no start.
+The whole bench of 72e0c4b lost its trim search, because the rectifier's start values held
+VSTORE at 1.0 V at the ramp's operating point. This commit sets them with the ramp. Its whole
+figures come from `signoff sim signoff/didwake.toml whole --corner tt` (and `--corner ff_hot`)
+on this commit's benches, with the rectifier's filter resistor as rhigh in place of rppd, a
+variant tried for the ss_cold operating point and then dropped (the resistor does not take part
+in this figure at -18 dBm). At tt WAKE rose 0.92 us after VSTORE was stepped to 25 mV above the
+trip, and PD cleared it. At ff_hot WAKE was already high at 30 ns, after the reset pulse: held
+30 mV below the trip (0.996 V), the detector's operating point sits in its hysteresis band with
+DET high.
 
-At ss_cold the start-up ramps reach only 0.66 V (1 us) and 0.71 V (1 ms) of their 0.8 V,
-because the limiter, pulled up through its coupling cap, loads the 1 kohm drive. The row is met,
-but the ramp is short of its end. The diode notes (doc/dw_rect.md) hold the F6 sweep, run by
-`signoff sim signoff/didwake.toml diode --corner ss_cold`.
+The limiter of this commit has a knee of 1.321 V at tt and 1.330 V at ff_hot (loop bench, its
+own sink at 10 nA), 40 uA at 1.353 and 1.388 V, a gain from VSTORE to the shunt gate of 10.6 and
+6.2 at the knee, and sinks 0.08 and 0.81 nA of its own at 1.1 V. It releases in 4.1 us at
+ff_hot, but at tt it has not released 10 us after VSTORE falls below the knee. The clamp bench's
+own DC sweep reads a knee of 1.01 V at tt and ff_hot, where the loop bench reads 1.32 V, because
+its operating point at 0.6 V is taken with the coupling cap in the circuit. Its run from the
+knee therefore starts at 1.01 V, and the 0 V run ends still rising (1.21 V at tt and 1.38 V at
+ff_hot after 4 us), so the strong-signal figure does not show the settled level under 0 dBm.
+With 2 uA fed into VSTORE from 0 V the limiter sinks up to 1.4 uA before VSTORE reaches 1.15 V
+(charge bench, `signoff sim signoff/didwake.toml charge --corner tt`, run by the limiter's
+second cut), so a strong tone charges the store more slowly than it should.
+
+The sensitivity bench runs twice, from 1.06 and 1.14 V, and reads the level where the slope of
+VSTORE crosses zero. At tt its slopes were 4.07 and 3.02 mV/us at 1.075 and 1.151 V, so the
+1.371 V figure lies outside the two windows and is an extrapolation; at ff_hot it is 1.748 V
+from slopes of 25.3 and 22.4 mV/us. A long single run at tt to compare with it has not been run.
+The load at 1.1 V read by the same bench is 6.8 nA at tt and 34.3 nA at ff_hot.
 
 ## Ports
 
@@ -81,7 +103,8 @@ IHP SG13G2 kit under `$PDK_ROOT`. Python 3 types out the regular netlists.
 | `make update-netlists` | copies them over the committed netlists after a generator changes |
 | `make test` | runs the trim search on the known answers in tests/cases |
 | `make sim` | runs the whole circuit at the typical corner and prints its figures |
-| `make check` | the test command: `make test`, then `signoff run` on every configuration in signoff/, failing unless it ends SIGNOFF PASS or SIGNOFF OPEN |
+| `make check` | the test command: `make test`, then `signoff run` on every configuration in signoff/, failing unless it ends SIGNOFF PASS or SIGNOFF OPEN, and prints the CPU time of its runs in core-minutes |
+| `make -k -j4 crossings` | runs the shorter benches at the crossing corners of crossings/didwake.toml, outside CI |
 
 `.ci/run` installs what the check uses and runs `make check`. Only SIGNOFF PASS is signed off.
 While signoff/pending lists rows that are not met and parts that are not built, the check ends
@@ -89,33 +112,28 @@ SIGNOFF OPEN.
 
 ## Run times
 
-The RF transients are slow, and none of them stays within 4 minutes on one thread. A
-single-bench run of the sensitivity bench at tt (`signoff sim signoff/didwake.toml sens --corner
-tt` on the blocks of b51d566, its two runs at -18 and -24 dBm sharing the 8 cores with one whole
-run) took 11 min 18 s and 647 s of CPU time a run. Its code search and operating point take 8 s,
-so the 10 us of tone run at about 64 s of CPU per simulated us. A single-bench run of the whole
-bench at tt (20 us of tone) took 23 min 20 s. In the CI run the runs took these times on one
-thread each.
+The RF transients are slow, and none of them stays within 4 minutes on one thread. The step is
+held by the truncation error at gear, reltol 1e-4 on about 85 PSP devices. In a run of the sens
+bench at tt on the blocks of c6e23d5, reltol 1e-3 was 2.5 times faster, but VSTORE moved 15 mV
+away from the 1e-4 result within 2 us, which is too much for these figures. Each RF bench's
+simulated time is budgeted: sens two runs of 4 us of tone and a 20 us hold without tone, clamp
+4 us from 0 V and 2 us from the knee, whole 20 us of tone.
+
+In the clean-clone CI run of 72e0c4b, with eight runs sharing the 8 cores, the runs took these
+wall times, one thread each.
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| sens at -18 dBm (10 us of tone) | 11.7 min | 12.1 min | 11.2 min |
-| whole (20 us of tone) | 19.1 min | 25.6 min | 16.7 min |
-| clamp (two runs of 3 us) | 8.2 min | 13.5 min | 8.1 min |
-| trim, nominal and each of 10 samples | 13 to 23 s | 8.9 to 13.4 min | 10 to 16 s |
+| sens at -18 dBm | 13.5 min | stops at its operating point | 14.5 min |
+| clamp | 14.7 min | | 12.6 min |
+| loop | 28 s | 12.8 min, no value | |
+| trim, nominal run | 20 s | 18 s | 18 s |
 
-The step is held by the truncation error at reltol 1e-4 on about 85 PSP devices. In a run of the
-sens bench at tt on the blocks of c6e23d5, reltol 1e-3 was 2.5 times faster, but VSTORE moved 15
-mV away from the 1e-4 result within 2 us, which is too much for these figures. The trim runs at
-ss_cold are slow for another reason. Near the Schmitt's jump at 0 C about 90 points of each of
-their two DC sweeps fail to converge and fall back to ngspice's transient operating point.
+The trim bench finds the trip on a transient ramp now, so its 33 runs take seconds each where
+the DC sweeps of the first circuit took about 7,700 s of CPU at ss_cold. The seconds per
+simulated us of the sens transient alone on one thread have not been measured on these blocks.
 
-The clean-clone CI run of b51d566 (`.ci/run` with an empty HOME, `make check` on all benches at
-three corners) took 48 min 46 s on 8 cores and ended SIGNOFF OPEN. Its runs took 4 h 32 min of
-CPU time in all, so on a 2-core machine it would take at least 2 h 16 min, over the two hours
-that CI is allowed there. The same run of f54c9a7, with the same blocks, benches and figures,
-took 43 min 17 s and 3 h 58 min of CPU time, so at least 1 h 59 min on 2 cores. The trim runs
-at ss_cold are about 7,700 s of it. This is listed in signoff/pending as ci-time.
+CI_TIME_HERE
 
 ## Layout of the repository
 
@@ -126,3 +144,4 @@ at ss_cold are about 7,700 s of it. This is listed in signoff/pending as ci-time
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/cases/ | known-answer cases for the trim search, and their runner |
 | doc/ | design review, design failures and block notes |
+| crossings/ | the crossing corners for `make crossings`, run outside CI |

@@ -231,21 +231,58 @@ source, so they sit in isolated p-wells as in the rectifier.
 ## Limiter gain lost at ff_hot
 
 Three attempts at a gain of 5 from VSTORE to the shunt gate at ff_hot gave 1.7, 2.7 to 4.7 and
-2.9 (loop bench DC sweep, with LIM held at 0.5 V by a stand-in). The gain at ff_hot stayed unmet
-in the limiter's first cut.
+2.9 (loop bench DC sweep, with LIM held at 0.5 V by a stand-in). The second cut reads 6.0 at the
+knee at ff_hot, because its restoring sink on the shunt gate is mostly the mirror's own leakage
+there (2.3 nA); a probe run without that sink read 2.7.
 
 ## Shunt gate with no DC level
 
 In the whole macro the limiter's shunt gate g had no restoring path: the eleven-diode stack
-carries about 2 fA at 0 V and 50 pA at 0.55 V (tt), while the 12 um by 12 um capacitor from
-VSTORE couples about 0.85 of every rise onto g. A 20 nA charge from 0 V reached only 0.50 V in
+carried about 2 fA at 0 V and 50 pA at 0.55 V (tt), while the 12 um by 12 um capacitor from
+VSTORE coupled about 0.85 of every rise onto g. A 20 nA charge from 0 V reached only 0.50 V in
 200 us at tt (0.85 V with the shunt removed), the trim ramp pumped g to 0.66 V so that the
 shunt sank up to 35 uA and codes 6 and 7 never tripped, the clamp bench from 0 V at 0 dBm
 parked VSTORE at 0.74 V, and operating points at ss_cold converged with g near 0.9 V and
 14.9 uA sunk at 1.0 V. The block bench had held LIM at a fixed 0.5 V and started from an
-operating point, so it never ramped VSTORE from below. The limiter's second cut gives g a
-restoring current; its figures are in the README.
+operating point, so it never ramped VSTORE from below. In the second cut a 1 um2 tunnelling
+device feeds a mirror that sinks 31 pA (ss_cold) to 2.3 nA (ff_hot) from g, the sense and stack
+are stronger, and the coupling cap is 5.5 um square. Sweeps up and down now agree within 0.1 mV
+at tt and ff_hot, and every trim code trips at tt. The 2 uA charge still meets a sink of up to
+1.4 uA below 1.15 V, and g still takes more than 10 us to release at tt (signoff/pending).
 
+## Coupling cap against phase margin
+
+The coupling cap sets both the phase margin at 10 nA and the charge that a rising VSTORE pushes
+onto g. At tt the margin at 10 nA read 40, 47 and 66 degrees with 5, 5.5 and 7 um squares, while
+a 20 nA charge met a limiter sink of 0.59, 1.44 and 5.7 nA. A 3 um square cut the 2 uA case to
+12 nA but lost the margin. A matching cap into a mirror that pulls g down acted only once its
+diode conducted, too late (139 to 205 nA), and its floating input broke the unique DC level. The
+cap is 5.5 um square.
+
+## Own-current ammeters never inserted
+
+The loop bench's first sed commands for the limiter's own ammeters changed nothing, because
+ngspice's shell command strips single backslashes, so the own sink read 0. The backslashes are
+doubled.
+
+## Loop cases at the detector's switching point
+
+Fed with the load at 1.0 V plus 10 nA, the loop bench's 10 nA case settled at 0.986 V, where the
+detector switches. The operating points are now taken with VSTORE held through a 1 GH choke at
+the sweep's own points.
+
+## Phase of the source and sense cuts
+
+With the injection's sign convention the source and sense cuts start at -180 degrees, so their
+margins read 200 to 450 degrees. The phase is measured relative to 1 Hz and wrapped.
+
+## Rectifier operating point at ss_cold
+
+At ss_cold the DC sweep of the loop bench fails Newton at every point in the rectifier's pump
+nodes (removing the rectifier alone lets it converge), so each point falls back to a 10 us
+transient from 0 V. With the coupling cap in the sweep that transient couples the step onto g
+(knee 0.73 V), and without it g cannot charge in 10 us (no knee up to 1.6 V). The loop bench
+gives no figure at ss_cold (signoff/pending).
 ## Charge drawn at the detector's trip
 
 With 20 nA fed into VSTORE from 0 V, VSTORE fell from 1.0 V to 0.66 V within 20 us of the trip
