@@ -37,7 +37,7 @@ Every missed figure is listed in signoff/pending with its reason.
 | VSTORE at 0 dBm | at most 1.5 V | 1.254 V | no value, missed | 1.819 V, missed |
 | VSTORE ripple at 0 dBm | at most 50 mV | 71.1 mV, missed | no value, missed | 363 mV, missed |
 | WAKE during the start-up ramps | at most 0.1 V | 0.78 uV | 0.44 uV | 5.7 uV |
-| Whole circuit at -18 dBm, WAKE then PD | 1 | 1 | no value, missed | 0, missed |
+| Whole circuit at -18 dBm, WAKE then PD | 1 | 1 | no value, missed | 1 |
 | Model against transistors at -20 dBm | at most 10% | not built | | |
 | Sensitivity at -24 dBm (stretch) | at least 1.1 V | 0.814 V, missed | | |
 | Limiter phase margin (own row) | at least 45 degrees | 47.2 | no value, missed | 54.0 |
@@ -52,14 +52,13 @@ state with the gates off, which is why the lowest resonance at ss_cold reads 100
 first circuit's benches at ss_cold used the same fallback, but its bank had no such drive.
 
 The whole bench of 72e0c4b lost its trim search, because the rectifier's start values held
-VSTORE at 1.0 V at the ramp's operating point. This commit sets them with the ramp. Its whole
-figures come from `signoff sim signoff/didwake.toml whole --corner tt` (and `--corner ff_hot`)
-on this commit's benches, with the rectifier's filter resistor as rhigh in place of rppd, a
-variant tried for the ss_cold operating point and then dropped (the resistor does not take part
-in this figure at -18 dBm). At tt WAKE rose 0.92 us after VSTORE was stepped to 25 mV above the
-trip, and PD cleared it. At ff_hot WAKE was already high at 30 ns, after the reset pulse: held
-30 mV below the trip (0.996 V), the detector's operating point sits in its hysteresis band with
-DET high.
+VSTORE at 1.0 V at the ramp's operating point. Its fix is in 5941dd1, and the whole figures are
+from that commit's clean-clone CI run (`.ci/run` with an empty HOME, SIGNOFF OPEN). At tt WAKE
+rose 0.92 us after VSTORE was stepped to 25 mV above the trip, and 0.56 us at ff_hot, and PD
+cleared it. A single run at ff_hot of the same bench with the rectifier's filter resistor as
+rhigh, a variant tried for the ss_cold operating point and dropped, read 0: WAKE was already
+high at 30 ns there, with the detector's operating point 30 mV below the trip in its hysteresis
+band.
 
 The limiter of this commit has a knee of 1.321 V at tt and 1.330 V at ff_hot (loop bench, its
 own sink at 10 nA), 40 uA at 1.353 and 1.388 V, a gain from VSTORE to the shunt gate of 10.6 and
@@ -133,7 +132,11 @@ The trim bench finds the trip on a transient ramp now, so its 33 runs take secon
 the DC sweeps of the first circuit took about 7,700 s of CPU at ss_cold. The seconds per
 simulated us of the sens transient alone on one thread have not been measured on these blocks.
 
-CI_TIME_HERE
+The clean-clone CI run of 5941dd1 (`.ci/run` with an empty HOME) ended SIGNOFF OPEN in 37 min
+13 s on 8 cores, and `make check` printed 209.7 core-minutes of CPU for its runs, so a 2-core
+machine would need about 1 h 45 min, within its two hours but over the 200 core-minute and
+30-minute aims. The whole runs at tt and ff_hot (33 and 31 min) set the wall time, and the
+ss_cold runs that fall back to the transient operating point add CPU that gives no figure.
 
 ## Layout of the repository
 

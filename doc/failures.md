@@ -329,3 +329,22 @@ voided the run. Each ramp now stops once WAKE is high.
 
 The clamp bench read the host level from an operating point, but its save list held no v(vdd)
 vector, so the run stopped. The level is now averaged over the first us of the 0 V run.
+
+## Whole bench's trim ramp held at 1.0 V
+
+After the whole bench took over the trim bench's transient ramp, its trim search found no trip
+at any code in the CI run of 72e0c4b. The rectifier's start values include VSTORE at {vstart},
+which stayed at 1.0 V while the ramp's drive started at 0 V, so the detector was tripped at the
+operating point and each ramp stopped at once. The ramp's block now sets vstart to 0, and the
+tone's block sets it 30 mV below the trip.
+
+## Operating point of the whole macro at ss_cold
+
+At ss, 0 C no operating point of the whole macro converges in Newton, gmin or source stepping,
+because of the rectifier's pump nodes, and ngspice falls back to its transient operating point.
+With the new blocks that fallback stops with "timestep too small" in sens, whole, clamp and loop,
+and in the tune bench it leaves the bank's gate drive (on pA) with its supply at 18 mV. Tried:
+the filter resistor as rhigh in place of rppd let an operating point at VSTORE 1.1 V converge,
+but the sens bench still stopped, so it was dropped; a second tunnelling dummy from VDD on the
+drive's bias did not lift the drive in the fallback, and a nodeset of the drive's supply at
+1.0 V did not either. This is not fixed (signoff/pending).
