@@ -21,7 +21,9 @@ All figures come from the schematic with estimated wire loads, since no block is
 none comes from the model, which is not built. Unless a line says otherwise they were read from
 the clean-clone CI run of commit 72e0c4b (`.ci/run` with an empty HOME), whose blocks are those
 of this commit. That run was stopped during its last clamp run at ss_cold, so it gave no verdict.
-Every missed figure is listed in signoff/pending with its reason.
+The clean-clone CI run of 5941dd1, with the same blocks, ended SIGNOFF OPEN and gave the same
+sens and clamp figures at tt and ff_hot. Every missed figure is listed in signoff/pending with
+its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
