@@ -5,9 +5,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 RUNS := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: all netlists update-netlists test sim check crossings clean
+.PHONY: all netlists update-netlists layout test sim check crossings clean
 
-all: netlists
+all: netlists layout
 
 # GENERATED NETLISTS
 # Typed out into build/gen; signoff holds the committed copies equal to them.
@@ -28,12 +28,28 @@ update-netlists: netlists
 	cp build/gen/dw_rect.spice ip/dw_rect.spice
 	cp build/gen/rect_ic.spice benches/rect_ic.spice
 
+# LAYOUTS
+# Drawn by script with the kit's PCells; the GDS stays in build/gds.
+PDK_ROOT ?= /opt/pdk
+LAYOUTS := build/gds/dw_rect.gds build/gds/dw_tune.gds
+
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.py
+	@mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $< -rd out=$@
+
 # OWN MEASUREMENT TESTS
+# The rule scripts need the klayout module, which $(PYTHON_EXE) has on this machine.
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
 test:
 	$(PYTHON) tests/cases/trim_search.py
+	$(KLAYOUT_PYTHON) tests/rules/make_layouts.py build/rules
+	$(KLAYOUT_PYTHON) tests/rules/test_rules.py build/rules
 
 # WHOLE CIRCUIT AT TYPICAL
-sim: netlists
+sim: netlists layout
 	signoff sim signoff/didwake.toml whole --corner tt
 
 # CROSSING CORNERS
@@ -45,14 +61,14 @@ CROSS_RUNS := $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSS_CORNERS),build/cr
 
 crossings: $(CROSS_RUNS)
 
-build/crossings/%.txt: netlists
+build/crossings/%.txt: netlists layout
 	@mkdir -p build/crossings
 	signoff sim crossings/didwake.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
 	  --out build/crossings/$* > $@.log 2>&1; status=$$?; cat $@.log; \
 	  test $$status -eq 0 && mv $@.log $@
 
 # SIGN-OFF OF EVERY CONFIGURATION
-check: netlists test
+check: netlists layout test
 	@test -n "$(RUNS)" || { echo "no configuration in signoff/" >&2; exit 1; }
 	@mkdir -p build; status=0; \
 	for config in $(RUNS); do \

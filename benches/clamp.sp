@@ -5,21 +5,26 @@ didwake limiter: storage node under a {pin_dbm} dBm tone, from 0 V and from the 
 .param pin_dbm=0
 .param ftone=915e6
 .param tune3=0 tune2=0 tune1=0 tune0=0
-.param vknee=1.25
-.param hold=0
+.param vknee=1.1
+.param hold=1
+.param keep=1
+.param sweep=0
+.param rfon=0
+.param pdpulse=0
 
 * RF SOURCE
 * 50 ohm source in the fixture, 20 ns envelope edge. Vac carries the AC stimulus
 * for the code search.
-Brf tone 0 V={sqrt(8*50*1e-3*pow(10,pin_dbm/10))*min(time/20n,1)*sin(2*pi*ftone*time)}
+Brf tone 0 V={rfon*sqrt(8*50*1e-3*pow(10,pin_dbm/10))*min(time/20n,1)*sin(2*pi*ftone*time)}
 Vac src tone dc 0 ac 1
 Xfix src RFIN RFX 0 dw_fixture
 
 * HOST
 * TRIM at the middle code 4, TUNE from the code search. The level shifter's latch
-* has no unique DC state, so the host clears it with PD for the first 20 ns.
+* has no unique DC state, so the host clears it with PD for the first 20 ns of each
+* transient. PD also closes the detune switch, so it stays low for the code search.
 Vdd vdd 0 {vdd}
-Vpd pd_drive 0 pwl(0 {vdd} 20n {vdd} 21n 0)
+Vpd pd_drive 0 pwl(0 {vdd*pdpulse} 20n {vdd*pdpulse} 21n 0)
 Rpd pd_drive PD 1k
 Vtune3 tune3_drive 0 {tune3*vdd}
 Rtune3 tune3_drive TUNE3 1k
@@ -43,37 +48,57 @@ Xload_n wake_b WAKE 0 0 sg13_lv_nmos w=0.15u l=0.13u
 
 * KNEE START
 * With hold set, the operating point has VSTORE at vknee, LIM and the stack
-* settled there, and the switch opens 1 ns into the run.
-Vknee knee_drive 0 {vknee}
-Vhold hold_ctl 0 pwl(0 {hold} 1n {hold} 1.1n 0)
+* settled there, and the switch opens 1 ns into the run unless keep is set.
+* The drive then ramps by sweep over 1 ms. The code search holds VSTORE at 1.1 V,
+* the working level of the rectifier's capacitance, as the sensitivity bench does.
+* The tone is off there, because a transient operating point runs its sources.
+Vknee knee_drive 0 pwl(0 {vknee} 10u {vknee} 1.01m {vknee + sweep})
+Vhold hold_ctl 0 pwl(0 {hold} 1n {hold} 1.1n {keep})
 Shold knee_drive VSTORE hold_ctl 0 swhold
 .model swhold sw vt=0.5 vh=0.1 ron=1k roff=1e15
+
+* START
+* The rectifier's stages start on the loaded-law distribution of VSTORE's start.
+.param vstart=0
+.param vstage=0
+.include benches/rect_ic.spice
 
 * TUNING CODE
 .include benches/nearest_code.spice
 
-.save v(VSTORE) v(RFX) v(WAKE) v(vdd) v(xdut.xrect.a1) v(xdut.xrect.o1) v(xdut.xrect.a16)
+.save v(VSTORE) v(knee_drive) v(RFX) v(WAKE) v(vdd) v(xdut.xrect.a1) v(xdut.xrect.o1) v(xdut.xrect.a16)
 + v(xdut.xrect.o15) v(xdut.xrect.o16) i(Vknee)
 
 .control
 set num_threads=1
 
 * KNEE
-* The knee is where the limiter sinks 10 nA above the load at 1.0 V. The sweep
-* starts at 0.6 V, well below the knee, and each point starts from its converged
-* neighbour, because an operating point taken at 1.0 V can land with the shunt on.
-alterparam hold = 1
+* The knee is where the limiter sinks 10 nA above the load at 1.15 V. The load is
+* taken above the trip, because the detector's own current rises where it trips
+* near 1.0 V, and at tt that rise alone read as a knee of 1.01 V. VSTORE is ramped
+* with no tone from 1.1 to 1.6 V over 1 ms, slow against the loop, from the stage
+* nodes' start values. A DC sweep had no operating point at ss_cold, where Newton
+* fails on the rectifier's pump nodes unless .ic holds them. The store's charging
+* current of about 1 nA is the same along the ramp and drops out of the difference.
+alterparam sweep = 0.5
+alterparam rfon = 0
+alterparam pdpulse = 1
+alterparam vstart = 1.1
+alterparam vstage = 1.1
 reset
-dc Vknee 0.6 1.6 0.005
+tran 1u 1.01m 0 1u
 let isink = -i(Vknee)
-meas dc iload find isink at=1.0
+let vdrive = v(knee_drive)
+meas tran iload find isink when vdrive=1.15
 let ilimit = isink - iload
-meas dc knee_v when ilimit=1e-8
-meas dc i_sink_110_na find isink at=1.1
-meas dc i_sink_145_ua find isink at=1.45
-let i_sink_110_na = i_sink_110_na*1e9
-let i_sink_145_ua = i_sink_145_ua*1e6
-print i_sink_110_na i_sink_145_ua
+meas tran t_load when vdrive=1.15
+meas tran t_knee when ilimit=1e-8 rise=1 from=t_load
+meas tran knee_v find vdrive at=t_knee
+meas tran i_sink_110 avg isink from=2u to=9u
+meas tran i_sink_145 find isink when vdrive=1.45
+let i_sink_110_na = i_sink_110*1e9
+let i_sink_145_ua = i_sink_145*1e6
+print knee_v i_sink_110_na i_sink_145_ua
 set knee = "$&knee_v"
 destroy
 
@@ -81,6 +106,11 @@ destroy
 * The tone must also wake the host from here, because a limiter that holds
 * VSTORE under the trip would meet the storage-node row and never wake the radio.
 alterparam hold = 0
+alterparam keep = 0
+alterparam sweep = 0
+alterparam rfon = 1
+alterparam vstart = 0
+alterparam vstage = 0
 reset
 tran 50p 4u 0 50p
 meas tran vmax_zero max v(VSTORE)
@@ -119,6 +149,8 @@ destroy
 * FROM THE KNEE
 alterparam hold = 1
 alterparam vknee = $knee
+alterparam vstart = $knee
+alterparam vstage = $knee
 reset
 tran 50p 2u 0 50p
 meas tran vmax_knee max v(VSTORE) from=1n

@@ -62,6 +62,16 @@ shell sed -i -e "/^\.subckt dw_clamp /,/^\.ends dw_clamp/s/^Xcc /*Xcc /" loop_ce
 shell cp loop_own.cir loop_sweep.cir
 shell sed -i -e "s/^\.include loop_cells_own\.spice/.include loop_cells_sweep.spice/" loop_sweep.cir
 source loop_sweep.cir
+* COLD OPERATING POINT
+* At 0 C Newton and gmin stepping fail on the rectifier's pump nodes, which
+* have only fA to hold them where no .ic does, and leave NaN for ngspice's
+* transient op. In the cold the operating point is a transient op alone, from
+* zero, 2 s in 1 ms steps with first-order integration. `source` clears both
+* settings, so the block follows each source of a copy taken at a DC point.
+if $temp < 10
+  option maxord=1
+  optran 0 0 0 1m 2 0
+end
 
 * SINK SWEEPS
 * Up from well below the knee, then down from 1.6 V with a fresh operating
@@ -174,6 +184,10 @@ foreach cut gate source sense
   shift xnodes
   shift ynodes
   source loop_{$cut}.cir
+  if $temp < 10
+    option maxord=1
+    optran 0 0 0 1m 2 0
+  end
   set levels = ( $points )
   foreach feed 10n 1u 40u
     set level = $levels[1]

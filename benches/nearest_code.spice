@@ -20,6 +20,17 @@ while code < 16
   alterparam tune1 = $&b1
   alterparam tune0 = $&b0
   reset
+  * COLD OPERATING POINT
+  * At 0 C Newton and gmin stepping fail on the rectifier's pump nodes, which
+  * have only fA to hold them where no .ic does, and leave NaN for ngspice's
+  * transient op. In the cold the operating point is a transient op alone, from
+  * zero, 2 s in 1 ms steps with first-order integration, which also settles the
+  * bank's pA gate drive. At 27 C it gives Newton's point within 10 uV.
+  * `reset` clears both settings, so the block follows each reset.
+  if $temp < 10
+    option maxord=1
+    optran 0 0 0 1m 2 0
+  end
   ac lin 601 600e6 1200e6
   let mag = vm(RFX)
   let npts = length(mag)

@@ -61,6 +61,17 @@ while code < 16
   alterparam bit1 = $&b1
   alterparam bit0 = $&b0
   reset
+  * COLD OPERATING POINT
+  * At 0 C Newton and gmin stepping fail on the rectifier's pump nodes, which
+  * have only fA to hold them where no .ic does, and leave NaN for ngspice's
+  * transient op. In the cold the operating point is a transient op alone, from
+  * zero, 2 s in 1 ms steps with first-order integration, which also settles the
+  * bank's pA gate drive. At 27 C it gives Newton's point within 10 uV.
+  * `reset` clears both settings, so the block follows each reset.
+  if $temp < 10
+    option maxord=1
+    optran 0 0 0 1m 2 0
+  end
   ac lin 701 650meg 1350meg
   let slope = deriv(mag(v(rfx)))
   meas ac fpeak when slope=0 fall=1
@@ -120,6 +131,10 @@ alterparam bit2 = 1
 alterparam bit1 = 1
 alterparam bit0 = 1
 reset
+if $temp < 10
+  option maxord=1
+  optran 0 0 0 1m 2 0
+end
 op
 let gates = vector(4)
 let gates[0] = v(xdut.xtune.gate0)
@@ -135,6 +150,10 @@ alterparam bit2 = 0
 alterparam bit1 = 0
 alterparam bit0 = 0
 reset
+if $temp < 10
+  option maxord=1
+  optran 0 0 0 1m 2 0
+end
 op
 let offgates = vector(4)
 let offgates[0] = v(xdut.xtune.gate0)

@@ -26,9 +26,10 @@ Xfix src RFIN RFX 0 dw_fixture
 * holds VSTORE at 1.0 V for the code search. For the trim search it is the ramp
 * of the threshold bench: 0 to 0.8 V in 20 us, held for 40 us, then 1 mV/us
 * to 1.4 V. It is opened to 1e15 ohm for the tone.
-* For the tone the operating point has VSTORE 30 mV below the trip, so the
-* detector starts un-tripped. The drive then steps it to 25 mV above the trip,
-* with the stage nodes already on that level's distribution, because rising
+* For the tone the operating point has VSTORE 100 mV below the trip, so the
+* detector starts un-tripped. 30 mV below, inside the Schmitt's hysteresis band,
+* the operating point at ss_cold landed tripped and WAKE rose as the reset ended.
+* The drive then steps VSTORE to 25 mV above the trip, with the stage nodes already on that level's distribution, because rising
 * through the trip on the tone alone takes 50 to 250 us at ss_cold. The drive
 * also holds VSTORE through the host's reset pulse, which would otherwise
 * discharge it by 80 mV.
@@ -123,7 +124,7 @@ let b0 = trim_code - 4*b2 - 2*b1
 alterparam trim2 = $&b2
 alterparam trim1 = $&b1
 alterparam trim0 = $&b0
-let vs = $vth_corner - 0.03
+let vs = $vth_corner - 0.1
 let vu = $vth_corner + 0.025
 alterparam vstart = $&vs
 alterparam va = $&vs
@@ -140,15 +141,23 @@ alterparam pdon = 1
 reset
 delete all
 option abstol=1e-12 chgtol=1e-14
-save v(VSTORE) v(WAKE) v(vdd) v(PD)
+save v(VSTORE) v(WAKE) v(vdd) v(PD) v(elapsed)
+
+* The run stops 1 us after the host has raised PD, which is 2 us after WAKE, since
+* nothing is left to see. The end values are read over its last 0.5 us.
+stop when v(elapsed) > 2
 tran 50p 20u 0 50p
+let tend = time[length(time) - 1]
+let tlast = tend - 0.5u
+set tend = "$&tend"
+set tlast = "$&tlast"
 meas tran vstore_start_v find v(VSTORE) at=20n
 meas tran vstore_step_v find v(VSTORE) at=40n
 meas tran vhost_v avg v(vdd) from=0 to=1u
 meas tran wake_reset_v find v(WAKE) at=30n
-meas tran wake_peak_v max v(WAKE) from=30n to=20u
-meas tran wake_end_v avg v(WAKE) from=19u to=20u
-meas tran pd_end_v avg v(PD) from=19u to=20u
+meas tran wake_peak_v max v(WAKE) from=30n to=$tend
+meas tran wake_end_v avg v(WAKE) from=$tlast to=$tend
+meas tran pd_end_v avg v(PD) from=$tlast to=$tend
 meas tran vstore_peak_v max v(VSTORE)
 let t_wake_us = -1
 let twake = -1

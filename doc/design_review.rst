@@ -169,8 +169,9 @@ that covers each finding today, and says where nothing does yet.
    * - R11
      - The whole run cannot show WAKE at ss_cold in 20 us from below the trip.
      - serious
-     - whole starts un-tripped 30 mV below the trip and steps VSTORE to 25 mV above it with the
-       tone on.
+     - whole starts un-tripped 100 mV below the trip (30 mV, as planned, lies in the Schmitt's
+       hysteresis band and started tripped at ss_cold) and steps VSTORE to 25 mV above it with
+       the tone on, and stops 1 us after PD rises.
      - ``whole`` at every corner (function), ``wake`` at ss_cold.
    * - R12
      - A short sens run from 1.09 V barely leaves its start when the output time constant is

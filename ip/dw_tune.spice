@@ -6,14 +6,19 @@
 Xcs RFIN RFX cap_cmim w=15.2u l=15.2u
 
 * FIXED SHUNT
-* 315 fF puts code 0 near 1035 MHz at tt, so the switched span is only what 840 to
-* 990 MHz with MIM at +/-10% needs, and fewer units are on at 915 MHz.
-Xcfix RFX VSS cap_cmim w=14.5u l=14.5u
+* 153 fF. The drawn array, its dummies and the RFX sheet add 98 fF at code 0 and 76 fF at
+* code 15, and the drawn rectifier about 43 fF more, so code 0 of the extracted macro sits near
+* 1000 MHz at ss_cold with MIM at +10%. The switched span is only what 840 to 990 MHz with
+* MIM at +/-10% needs, and fewer units are on at 915 MHz.
+* Note that the schematic alone lacks that load and resonates higher. LVS of the drawn cell
+* refuses a cparasitic, so no wire load stands in.
+Xcfix RFX VSS cap_cmim w=10.1u l=10.1u
 
 * TUNING BANK
 * Unit of 61 fF (6.4 um square) and 18 um of switch, scaled 1, 2, 4 and 8 times.
-* Code 15 reaches 794 MHz at tt and code 0 1036 MHz, so MIM at -10% at ff_hot still
-* gets below 840 MHz and MIM at +10% at ss_cold above 990 MHz.
+* With both dw_tune and dw_rect drawn, code 15 reaches 796 MHz at tt and code 0 1029 MHz,
+* so MIM at -10% at ff_hot still gets below 840 MHz (828) and MIM at +10% at ss_cold above
+* 990 MHz (1002).
 * 18 um per unit holds the bank above 24 kohm in parallel at the code nearest 915 MHz
 * with the gates at 1.0 V at ss_cold. 270 um in all tunnels about 15 nA at ff_hot.
 * Each gate is fed through 44 kohm of rhigh, so an off switch's gate follows its drain

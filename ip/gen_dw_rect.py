@@ -19,15 +19,17 @@ def netlist(width_um, pump_um, hold_um, store_um, body, filter_um, filter_l_um):
         "",
         f"* diodes {width_um:g}u wide: zero-bias current against the detector load at ss_cold",
         "* pump and hold caps far above the diode node capacitance, so the RF reaches every stage",
+        "* The pump cap's top plate is the pump node. The bottom plate's substrate capacitance",
+        "* then loads RFX, and a pump node loses less of its swing to it.",
     ]
     if body == "hold":
         lines += [
             "* Each hold node has its own isolated p-well, which holds the b diode below it",
             "* (bulk on its source) and the a diode above it (bulk on its anode), so no diode",
             "* sees body effect. The well junction to the isolation (at VSTORE) is quiet and",
-            "* reverse biased; its leakage is below 1 fA, so only its capacitance is kept.",
+            "* reverse biased, with a leakage below 1 fA. Its capacitance is not modelled: LVS of",
+            "* the drawn cell refuses the cparasitic estimate, and Magic extracts no nBuLay junction.",
         ]
-    well_ff = round(0.5 * (2 * width_um + 4) * 4)
     below = "VSS"
     for stage in range(1, STAGES + 1):
         pump = f"a{stage}"
@@ -37,12 +39,10 @@ def netlist(width_um, pump_um, hold_um, store_um, body, filter_um, filter_l_um):
             f"* STAGE {stage}",
             diode(f"Xd{stage}a", below, pump, width_um, below if body == "hold" else "VSS"),
             diode(f"Xd{stage}b", pump, out, width_um, out if body == "hold" else "VSS"),
-            f"Xc{stage}p RFX {pump} cap_cmim w={pump_um:g}u l={pump_um:g}u",
+            f"Xc{stage}p {pump} RFX cap_cmim w={pump_um:g}u l={pump_um:g}u",
         ]
         if stage < STAGES:
             lines.append(f"Xc{stage}h {out} VSS cap_cmim w={hold_um:g}u l={hold_um:g}u")
-            if body == "hold":
-                lines.append(f"Xw{stage} {out} VSTORE cparasitic c={well_ff:g}f")
         below = out
     lines += [
         "",
@@ -53,10 +53,6 @@ def netlist(width_um, pump_um, hold_um, store_um, body, filter_um, filter_l_um):
         "* ripple there drops about 15 times. 40 uA drops 80 mV across it, which the",
         "* device voltages allow, and the nA of normal operation drop nothing.",
         f"Xc{STAGES}h o{STAGES} VSS cap_cmim w={filter_um:g}u l={filter_um:g}u",
-    ]
-    if body == "hold":
-        lines.append(f"Xw{STAGES} o{STAGES} VSTORE cparasitic c={well_ff:g}f")
-    lines += [
         f"Xrf o{STAGES} VSTORE VSS rppd w=0.5u l={filter_l_um:g}u",
         "",
         "* STORAGE",

@@ -1,0 +1,147 @@
+import os
+import sys
+
+import klayout.db as db
+
+# Layer numbers as the kit's DRC deck defines them, typed out here so that the rule
+# scripts' own reading of the layer map is tested too.
+ACTIV = (1, 0)
+CONT = (6, 0)
+PSD = (14, 0)
+NWELL = (31, 0)
+NBULAY = (32, 0)
+METALS = {"M1": (8, 0), "M2": (10, 0), "M3": (30, 0), "M4": (50, 0), "M5": (67, 0)}
+TOPMETAL2 = (134, 0)
+
+# wider than, least space, a legal space below it (um)
+WIDE = {"M1": (0.30, 0.22, 0.20), "M2": (0.39, 0.24, 0.22), "M3": (0.39, 0.24, 0.22),
+        "M4": (0.39, 0.24, 0.22), "M5": (0.39, 0.24, 0.22)}
+
+
+class Sheet:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+
+    def cell(self, name, x, y, rotated=False):
+        child = self.layout.create_cell(name)
+        turn = db.DCplxTrans(1, 90 if rotated else 0, False, x, y)
+        self.top.insert(db.DCellInstArray(child.cell_index(), turn))
+        return child
+
+    def box(self, cell, layer, left, bottom, right, top):
+        cell.shapes(self.layout.layer(*layer)).insert(db.DBox(left, bottom, right, top))
+
+    def write(self, path):
+        self.layout.write(path)
+
+
+# LATCH-UP
+def tie(sheet, cell, x, y):
+    sheet.box(cell, ACTIV, x, y, x + 1, y + 1)
+    sheet.box(cell, PSD, x - 0.2, y - 0.2, x + 1.2, y + 1.2)
+    sheet.box(cell, CONT, x + 0.42, y + 0.42, x + 0.58, y + 0.58)
+
+
+def latchup_clean(sheet):
+    cell = sheet.cell("lu_clean", 0, 0)
+    tie(sheet, cell, 0, 0)
+    sheet.box(cell, ACTIV, 3, 0, 19, 1)
+
+    # N+ in an n-well, far from every tie
+    sheet.box(cell, NWELL, 50, -2, 60, 8)
+    sheet.box(cell, ACTIV, 52, 0, 58, 1)
+
+    # N+ in an isolated p-well with its own tie, far from every substrate tie
+    sheet.box(cell, NBULAY, 80, -2, 100, 18)
+    sheet.box(cell, NWELL, 80, -2, 100, 0)
+    sheet.box(cell, NWELL, 80, 16, 100, 18)
+    sheet.box(cell, NWELL, 80, 0, 82, 16)
+    sheet.box(cell, NWELL, 98, 0, 100, 16)
+    tie(sheet, cell, 84, 6)
+    sheet.box(cell, ACTIV, 87, 6, 94, 7)
+
+
+def latchup_violations(sheet):
+    cell = sheet.cell("lu_violations", 0, 100)
+
+    # N+ strip whose far end passes 20 um
+    tie(sheet, cell, 0, 0)
+    sheet.box(cell, ACTIV, 3, 0, 30, 1)
+
+    # p+ with no contact is no tie
+    sheet.box(cell, ACTIV, 60, 0, 61, 1)
+    sheet.box(cell, PSD, 59.8, -0.2, 61.2, 1.2)
+    sheet.box(cell, ACTIV, 63, 0, 66, 1)
+
+    # a tie inside an isolated p-well serves no N+ outside it
+    sheet.box(cell, NBULAY, 100, -2, 120, 18)
+    sheet.box(cell, NWELL, 100, -2, 120, 0)
+    sheet.box(cell, NWELL, 100, 16, 120, 18)
+    sheet.box(cell, NWELL, 100, 0, 102, 16)
+    sheet.box(cell, NWELL, 118, 0, 120, 16)
+    tie(sheet, cell, 108, 6)
+    sheet.box(cell, ACTIV, 124, 6, 128, 7)
+
+
+# WIDE METAL
+def pair(sheet, cell, layer, x, wide, space, run, length=None, narrow=0.2):
+    length = length or run + 2
+    sheet.box(cell, layer, x, 0, x + wide, length)
+    sheet.box(cell, layer, x + wide + space, 1, x + wide + space + narrow, 1 + run)
+
+
+def metal_clean(sheet, level, y, rotated):
+    layer, (width, space, legal) = METALS[level], WIDE[level]
+    cell = sheet.cell(f"{level.lower()}_clean", 0, y, rotated)
+    pair(sheet, cell, layer, 0, 1.0, space, 5)
+    pair(sheet, cell, layer, 5, 1.0, space, 5, narrow=1.0)
+    pair(sheet, cell, layer, 10, width, legal, 5, narrow=width)
+    pair(sheet, cell, layer, 20, 1.0, legal, 1.0)
+    pair(sheet, cell, layer, 30, 12, 0.60, 12)
+    pair(sheet, cell, layer, 50, 12, 0.50, 10)
+
+
+def metal_violations(sheet, level, y):
+    layer, (width, space, legal) = METALS[level], WIDE[level]
+    cell = sheet.cell(f"{level.lower()}_violations", 80, y)
+    pair(sheet, cell, layer, 0, 1.0, legal, 2)
+    pair(sheet, cell, layer, 10, 1.0, legal, 3, narrow=1.0)
+    pair(sheet, cell, layer, 20, 12, 0.50, 12)
+
+
+def topmetal_clean(sheet):
+    cell = sheet.cell("tm2_clean", 0, 400)
+    pair(sheet, cell, TOPMETAL2, 0, 6, 5.0, 60, narrow=6)
+    pair(sheet, cell, TOPMETAL2, 30, 5, 4.0, 60, narrow=5)
+    pair(sheet, cell, TOPMETAL2, 60, 6, 4.0, 50, narrow=6)
+
+
+def topmetal_violations(sheet):
+    cell = sheet.cell("tm2_violations", 100, 400)
+    pair(sheet, cell, TOPMETAL2, 0, 6, 4.0, 60, narrow=6)
+    pair(sheet, cell, TOPMETAL2, 30, 6, 4.0, 60, narrow=2)
+
+
+def main():
+    folder = sys.argv[1] if len(sys.argv) > 1 else "build/rules"
+    os.makedirs(folder, exist_ok=True)
+
+    for name, with_violations in (("rules_clean", False), ("rules_violations", True)):
+        sheet = Sheet(name)
+        latchup_clean(sheet)
+        for index, level in enumerate(METALS):
+            metal_clean(sheet, level, 200 + 40 * index, rotated=level == "M3")
+        topmetal_clean(sheet)
+        if with_violations:
+            latchup_violations(sheet)
+            for index, level in enumerate(METALS):
+                metal_violations(sheet, level, 200 + 40 * index)
+            topmetal_violations(sheet)
+        sheet.write(os.path.join(folder, f"{name}.gds"))
+        print(f"wrote {folder}/{name}.gds")
+
+
+if __name__ == "__main__":
+    main()

@@ -15,11 +15,11 @@ above it (bulk on its anode, which forward-biases the bulk slightly during condu
 sees body effect, and every well sits on a quiet hold node, so the wells put no capacitance on
 the pump nodes and none at RFX.
 
-The well's junction to the isolation, which is tied to VSTORE, is reverse biased. It is kept in
-the schematic as an estimated capacitance (cparasitic, 28 fF a well). Its leakage is below 1 fA
-by the kit's area-diode saturation current and is left out. The kit's own junction diode
-(dantenna) was tried in its place and stopped the transient with a time step too small on its
-internal series-resistance node.
+The well's junction to the isolation, which is tied to VSTORE, is reverse biased. Its leakage
+is below 1 fA by the kit's area-diode saturation current and is left out. Its capacitance is
+not modelled either (see Layout below). The kit's own junction diode (dantenna) was tried in
+its place and stopped the transient with a time step too small on its internal
+series-resistance node.
 
 Block runs of the rectifier alone (VSTORE held at 1.1 V, RFX driven by an ideal sine, 3 to 4 us,
 stage nodes started on the uniform distribution, schematic) gave the current delivered into
@@ -60,3 +60,95 @@ I0(VA/nVT) = 5.4e3 exp(34/29.8) = 1.7e4, so VA/nVT is about 11.9 and the RFX amp
 0.355 V. With R_p = R_LP, -18 dBm gives 0.39 V before the bank loss, so the chain has about
 0.8 dB in hand at ss_cold against the load budget, not the 2 dB of the plan. The macro reaches
 less than this at RFX (see the sensitivity results), so sensitivity at ss_cold is not met yet.
+
+## Layout
+
+The cell is drawn by `layout/dw_rect.py` (`make layout`) with the kit's PCells and plain
+shapes, and the GDS goes to build/gds. It is a row of 16 tiles at a 12 um pitch, followed by
+a 20 um tail tile, the filter resistor and the storage cap. The cell measures 247 um by 67 um
+(16,546 um2).
+
+![dw_rect layout](dw_rect_layout.png)
+
+Tile k holds the isolated well of hold node ok with its two diodes, the hold cap of ok below
+the well and the pump cap of stage k+1 above it. The pump node a(k+1) is the only net that
+crosses into the next tile, on Metal4, so every tile is the same. The first tile holds the
+substrate diode of stage 1 and the first pump cap, and the tail holds the last well (one
+diode), the 18 um output cap and the rppd filter.
+
+| Layer | Use |
+|---|---|
+| Metal1 | diode strips, well and substrate ties, VSS down to the rail |
+| Metal2 | hold node down to its cap |
+| Metal3 | VSTORE bus over the isolation rings |
+| Metal4 | pump node links between tiles |
+| Metal5 | RF tree, pump cap bottom plates, VSS rail under the hold caps |
+| TopMetal1 | pump nodes and hold nodes on the cap top plates, VSTORE to the storage cap |
+
+The well scheme is as follows:
+- Each well is an nBuLay rectangle with an NWell ring of 0.84 um over its edge. An N+ tie in
+  the ring is tied to VSTORE through the Metal3 bus.
+- Inside, the two diodes sit on either side of a P+ tie on ok, each 0.5 um from it, so the
+  well, the tie and both diodes' bodies are one net.
+- Every tile has its own P+ substrate ring on VSS, at least 0.6 um outside the nBuLay (NBL.f
+  asks for 0.5 um). Rings of neighbouring tiles share a side. The substrate diode of stage 1
+  lies about 2 um from its ring, well inside the 20 um of LU.b, which our own rule script does
+  not measure yet.
+
+The pump caps have the pump node on the top plate and RFX on the bottom plate. The RF tree is
+on Metal5 and joins the bottom plates pairwise over four levels, so RFX reaches every pump cap
+through the same length. The first cut had RFX on the top plates and the pump node links on
+Metal2, and Magic put 2.8 fF from each pump node to VSS. Links on Metal4 and swapped plates
+brought that to 1.8 fF. In the rect bench at tt with 0.3 V and a 1.5 us run, the current rose
+from 10.75 to 11.15 nA (extracted), against 13.67 nA for the schematic of that time.
+
+Every pump node still carries about 6 fF that loses swing (1.8 fF to VSS, 1.2 fF to VSTORE
+and 2.9 fF to the two hold nodes beside its diode strips), against 150 fF of pump cap. The
+diodes work in subthreshold, so this 4% loss of swing costs 16% of the current at tt (see
+the results below).
+
+Magic extracts no capacitance for the nBuLay junction, and LVS refuses the cparasitic estimate
+that the schematic used to carry for it (48 fF from each hold node to VSTORE), so neither
+netlist models it. In a scratch run of the rect bench at tt on the extracted netlist, 48 fF
+added on each hold node raised the current from 77.7 to 99.0 nA (3.39 to 5.81 nA at ss_cold),
+so leaving it out reads low on this bench.
+
+## Layout results
+
+The rect bench drives RFX with 0.39 V at 915 MHz (-18 dBm into R_LP before the bank loss),
+holds VSTORE at 1.1 V, and averages the current into VSTORE from 3 to 4 us after the stages
+start on the uniform distribution. The row rect_current asks for the 8 nA load budget at
+every corner. From `signoff run signoff/dw_rect.toml` (extracted) and `signoff sim
+signoff/dw_rect.toml rect --corner CORNER --schematic`:
+
+| Corner | Schematic | Extracted |
+|---|---|---|
+| tt | 92.2 nA | 77.7 nA |
+| ss_cold | 5.47 nA | 3.39 nA |
+| ff_hot | 953.8 nA | 837.4 nA |
+
+The row is missed at ss_cold on both netlists, for the reason given under the load budget above.
+DRC has no error and LVS matches (the same run).
+
+`signoff sim signoff/didwake.toml sens --corner tt` with the extracted rectifier and every
+other block as schematic gave a storage node of 1.120 V at -18 dBm (code 5, 908.2 MHz), against
+1.371 V with the schematic rectifier. Its slopes were 0.63 and -0.21 mV/us at 1.063 and
+1.140 V, so this figure lies between the two windows, where the schematic's was extrapolated.
+The block runs above point to the pump-node capacitance as the main part of the loss.
+
+The drawn rectifier also adds about 43 fF from RFX to VSS (the RF tree and the bottom plates),
+which lowers every code's resonance. From `signoff sim signoff/didwake.toml tune --corner
+CORNER`, with and without `--schematic`:
+
+| Corner | f_high, schematic | f_high, extracted | f_low, schematic | f_low, extracted |
+|---|---|---|---|---|
+| tt | 1037.7 MHz | 1002.4 MHz | 795.2 MHz | 779.0 MHz |
+| ss_cold | 1004.8 MHz | 972.1 MHz | 1004.6 MHz | 971.9 MHz |
+| ff_hot | 1074.0 MHz | 1035.6 MHz | 830.8 MHz | 812.7 MHz |
+
+At ss_cold every code reads the same, because the bank's gate drive loses its operating point
+at ss, 0 C. That state has every switch off, as code 0 does, so tuning_high (at least 990 MHz)
+is likely to stay missed at ss_cold with the drawn rectifier even once that fault is mended.
+
+These runs used the schematic dw_tune with its first fixed shunt of 315 fF, and predate the tune
+bench's cold operating point. The figures with both cells drawn are in the README.

@@ -343,8 +343,99 @@ tone's block sets it 30 mV below the trip.
 At ss, 0 C no operating point of the whole macro converges in Newton, gmin or source stepping,
 because of the rectifier's pump nodes, and ngspice falls back to its transient operating point.
 With the new blocks that fallback stops with "timestep too small" in sens, whole, clamp and loop,
-and in the tune bench it leaves the bank's gate drive (on pA) with its supply at 18 mV. Tried:
-the filter resistor as rhigh in place of rppd let an operating point at VSTORE 1.1 V converge,
-but the sens bench still stopped, so it was dropped; a second tunnelling dummy from VDD on the
-drive's bias did not lift the drive in the fallback, and a nodeset of the drive's supply at
-1.0 V did not either. This is not fixed (signoff/pending).
+and in the tune bench it leaves the bank's gate drive (on pA) with its supply at 18 mV. Tried and
+dropped: the filter resistor as rhigh in place of rppd, a second tunnelling dummy from VDD on the
+drive's bias, and a nodeset of the drive's supply at 1.0 V.
+
+What was found next, on copies of the sens deck's netlist at ss_cold:
+- Without RF the rectifier is a chain of reverse-biased diodes whose gates sit on their lower
+  terminal, so each carries its zero-bias current whatever the voltage across it. At 27 C their
+  output conductance fixes the split of VSTORE over the stages and Newton lands on the even one.
+  At 0 C the currents are fA and Newton fails on the rectifier alone. Only a 1 pS shunt on every
+  node (`rshunt`) made it converge, which collapses the bank's pA gate drive (0.61 V).
+- After failed gmin stepping the transient fallback starts from NaN and fails whatever its step.
+  Started from zero instead (`optran 0 0 0`), it converges or not depending on its step, and the
+  node that fails is the detector's tunnelling-bias node `a` on pA. First-order integration
+  (`option maxord=1`) made it converge at 1 ms steps over 2 s, which also settles the gate drive
+  (1.014 V at ss_cold, within 10 uV of Newton at tt).
+- A transient whose .ic holds the rectifier's nodes converges by gmin stepping at 0 C, so only
+  operating points without .ic (AC and DC) need the transient start.
+- `reset` and `source` clear `option` and the switches of `optran`, so the settings have to follow
+  every reset.
+
+Fix: the code search and the tune bench take the operating point from a first-order transient
+of 2 s from zero when the temperature is below 10 C, after every reset. The clamp bench's knee is
+now found on a 1 ms ramp of VSTORE from .ic instead of a DC sweep. With that, tune and sens run
+at ss_cold (tuning_low 763.1 MHz met; sensitivity 1.059 V missed).
+Not fixed: the clamp bench's code search (VSTORE held at 1.1 V through the hold switch) still
+fails the cold transient start at every step tried (100 us to 3 ms, first order, the switch
+replaced by a resistor or with 1 ohm), and the loop bench's DC sweeps fail it too. Leaving the
+rectifier's diodes out of the loop bench's copies made Newton fail even at tt, because their
+nodes then float on gmin, so that was dropped.
+
+## Code search of the clamp bench with PD high
+
+The clamp bench drove PD high for the first 20 ns to clear the level shifter, but the code search
+takes its operating point at time zero, where PD also closes the detune switch. Every corner then
+chose code 0 (876 MHz at tt), so the strong-signal runs were off resonance. PD now pulses only in
+the transients, and the code search holds VSTORE at 1.1 V as the sensitivity bench does. At tt
+the search now picks code 6 (915.5 MHz).
+
+## Clamp bench's knee read on the detector's trip
+
+The clamp bench took the knee where the sunk current rose 10 nA above the load at 1.0 V, which
+is where the detector trips, so at tt it read 1.01 V against the loop bench's 1.32 V and the knee
+run started far below the limiter. The load is now taken at 1.15 V, above the trip.
+
+## dw_tune layout
+
+- The reservoir of the gate drive, one 82 um MIM, broke the DRC deck's limit of 5625 um2 for
+  one MIM. It is drawn as two 58 um squares in parallel.
+- The kit's ntap1 draws its own nBuLay square, and beside the 5 um wells of the stack pMOS the
+  deck's derived buried layer left a 0.48 um sliver (NBL.a, 8 errors). The n-well taps are drawn
+  from plain shapes.
+- Via pads on the 0.3 um devices left Metal1 islands under 0.09 um2 (M1.d, 38 errors). The pad
+  is 0.30 by 0.36 um.
+- Joining the stack's tracks at the left end of the device row ran them about 340 um side by
+  side, with 47 to 55 fF between neighbouring nodes. Each net is joined beside its pins, which
+  brings that under 5 fF.
+- The drawn array added about 98 fF at RFX at code 0, and the highest resonance at ss_cold fell
+  to 964.5 MHz against 990. Dummies tied to VSS did not help (992.7 MHz at tt against 994.1) and
+  were dropped. The fixed shunt was cut from 315 to 223 fF.
+- The bank deck indexed the result of a one-point AC sweep, which is a scalar, and stopped.
+- A cparasitic in a drawn cell's schematic fails LVS as an ideal element, so the array's load
+  can't stand in the schematic as a wire load.
+- The drawn bank's plates couple by about 39 fF, and sensitivity at tt fell from 1.371 to
+  1.223 V. This is not fixed.
+
+## Rule scripts
+
+- KLayout's separation check shields by default. The wide parts' edges lie on the metal's own
+  edges, so every gap between two wide lines was hidden (1 counted of 2 in the test layout).
+  Shielding is off, and the test has wide-to-wide cases. The kit's deck checks the same way and
+  misses those gaps.
+- The first test layout's "narrow" neighbour was 0.5 um, itself wide on every metal, so it had
+  no wide-beside-narrow case. It is 0.2 um now.
+- The first clean test layout had N+ in an isolated well with no tie of its own, which the kit's
+  LU.b counts. The well got its own tie.
+
+## dw_rect layout
+
+- Contact spacing was taken as a fraction of each strip's length, which put 8,384 contacts off
+  the 5 nm grid. Every coordinate is snapped to 5 nm.
+- The nBuLay stopped 0.3 um inside the outer edge of the NWell ring, which gave 1.14 um of
+  enclosure where 1.24 um is needed and a 0.54 um ring of NWell over nBuLay where 0.62 um is
+  needed (nmosi.b, nmosi.d). The nBuLay reaches the ring's outer edge.
+- The nBuLay sat 0.3 um from the VSS substrate ring against 0.5 um (NBL.f). The well band is
+  taller, for 0.6 um.
+- The PCell insets TopMetal1 by 0.18 um on the 18 um output cap, so its top plate was open in
+  LVS. The jumper reaches 0.8 um into the plate, and ends flush with it (TM1.a).
+- LVS refused the schematic's cparasitic estimates of the wells' junction to VSTORE as ideal
+  elements, and Magic extracts no nBuLay junction, so that capacitance is now modelled in
+  neither netlist. 48 fF a well added to the extracted netlist in a scratch run raised the
+  rectifier's own row from 77.7 to 99.0 nA at tt. This is not fixed.
+- The rectifier's bench stopped with "Cannot compute substitute", because the start values need
+  {vstart}, which it did not define.
+- The first drawing lowered sensitivity at tt from 1.371 V to 1.091 V. About 7 fF of lossy
+  capacitance sat on each pump node, 2.8 fF of it to VSS. With the pump links on Metal4 and RFX
+  on the caps' bottom plates it is 1.8 fF, and sensitivity reads 1.120 V. About 6 fF remains.
