@@ -95,14 +95,16 @@ The load at 1.1 V read by the same bench is 6.8 nA at tt and 34.3 nA at ff_hot.
 
 ## Building and checking
 
-The project needs the `signoff` sign-off command installed on this machine, ngspice 45 and the
-IHP SG13G2 kit under `$PDK_ROOT`. Python 3 types out the regular netlists.
+The project needs the `signoff` sign-off command installed on this machine, ngspice 45, KLayout,
+Magic and Netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. Python 3 types out the regular
+netlists, and the rule scripts need a Python with the klayout module (`$PYTHON_EXE`).
 
 | Command | What it does |
 |---|---|
 | `make netlists` | types out the rectifier and its start values into build/gen, which signoff holds equal to ip/dw_rect.spice and benches/rect_ic.spice |
 | `make update-netlists` | copies them over the committed netlists after a generator changes |
-| `make test` | runs the trim search on the known answers in tests/cases |
+| `make layout` | draws dw_rect and dw_tune with the kit's PCells into build/gds |
+| `make test` | runs the trim search on the known answers in tests/cases, and the LU.b and wide-metal scripts on test layouts with known violations |
 | `make sim` | runs the whole circuit at the typical corner and prints its figures |
 | `make check` | the test command: `make test`, then `signoff run` on every configuration in signoff/, failing unless it ends SIGNOFF PASS or SIGNOFF OPEN, and prints the CPU time of its runs in core-minutes |
 | `make -k -j4 crossings` | runs the shorter benches at the crossing corners of crossings/didwake.toml, outside CI |
@@ -146,7 +148,9 @@ ss_cold runs that fall back to the transient operating point add CPU that gives 
 |---|---|
 | ip/ | one SPICE subcircuit a block, and the top didwake.spice with its wire loads |
 | benches/ | the bench fixture and one ngspice deck a bench |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations (the macro, and dw_rect and dw_tune as drawn cells), the locked limits and the pending list |
+| layout/ | the scripts that draw dw_rect and dw_tune, and our own LU.b and wide-metal rule scripts |
 | tests/cases/ | known-answer cases for the trim search, and their runner |
+| tests/rules/ | test layouts for the rule scripts, and their runner |
 | doc/ | design review, design failures and block notes |
 | crossings/ | the crossing corners for `make crossings`, run outside CI |
