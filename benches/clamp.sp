@@ -52,15 +52,17 @@ Xload_n wake_b WAKE 0 0 sg13_lv_nmos w=0.15u l=0.13u
 * The drive then ramps by sweep over 1 ms. The code search holds VSTORE at 1.1 V,
 * the working level of the rectifier's capacitance, as the sensitivity bench does.
 * The tone is off there, because a transient operating point runs its sources.
-Vknee knee_drive 0 pwl(0 {vknee} 10u {vknee} 1.01m {vknee + sweep})
+Vknee knee_drive 0 pwl(0 {vknee} 10u {vknee} 100.01m {vknee + sweep})
 Vhold hold_ctl 0 pwl(0 {hold} 1n {hold} 1.1n {keep})
 Shold knee_drive VSTORE hold_ctl 0 swhold
-.model swhold sw vt=0.5 vh=0.1 ron=1k roff=1e15
+.model swhold sw vt=0.5 vh=0.1 ron=1 roff=1e15
 
 * START
 * The rectifier's stages start on the loaded-law distribution of VSTORE's start.
-.param vstart=0
-.param vstage=0
+* The code search's cold operating point starts from these values too, and it
+* fails at 0 C unless they agree with the held 1.1 V and the switch is stiff.
+.param vstart=1.1
+.param vstage=1.1
 .include benches/rect_ic.spice
 
 * TUNING CODE
@@ -76,17 +78,20 @@ set num_threads=1
 * The knee is where the limiter sinks 10 nA above the load at 1.15 V. The load is
 * taken above the trip, because the detector's own current rises where it trips
 * near 1.0 V, and at tt that rise alone read as a knee of 1.01 V. VSTORE is ramped
-* with no tone from 1.1 to 1.6 V over 1 ms, slow against the loop, from the stage
-* nodes' start values. A DC sweep had no operating point at ss_cold, where Newton
-* fails on the rectifier's pump nodes unless .ic holds them. The store's charging
-* current of about 1 nA is the same along the ramp and drops out of the difference.
+* with no tone from 1.1 to 1.6 V over 100 ms, from the stage nodes' start values.
+* A DC sweep had no operating point at ss_cold, where Newton fails on the
+* rectifier's pump nodes unless .ic holds them. At ss_cold the sense nodes move on
+* pA, so a 1 ms ramp coupled the reference up by 0.16 V and read no knee below
+* 1.6 V, and 20 ms read 1.43 V; 100 ms reads within 20 mV of a DC sweep of the
+* limiter alone. The store's charging current, 0.01 nA here, drops out of the
+* difference.
 alterparam sweep = 0.5
 alterparam rfon = 0
 alterparam pdpulse = 1
 alterparam vstart = 1.1
 alterparam vstage = 1.1
 reset
-tran 1u 1.01m 0 1u
+tran 100u 100.01m 0 100u
 let isink = -i(Vknee)
 let vdrive = v(knee_drive)
 meas tran iload find isink when vdrive=1.15

@@ -3,6 +3,7 @@ didwake start-up: WAKE while the storage node ramps from 0 V to 0.8 V
 .include benches/fixture.spice
 
 .param tramp=1u
+.param pdon=1
 
 * MACRO AND INPUT NETWORK
 Xdut rfin rfx vstore wake pd tune3 tune2 tune1 tune0 trim2 trim1 trim0 vdd 0 didwake
@@ -62,9 +63,23 @@ meas tran vstore_slow max v(vstore) from=20u to=1.3m
 meas tran bias_slow find @n.xdut.xdet.xna4.nsg13_lv_nmos[ids] at=1.03m
 let bias_slow_na = bias_slow*1e9
 
+set wake_slow = "$&wake_slow"
+set bias_slow_na = "$&bias_slow_na"
+
+* POWER-UP WITH PD LOW
+* The latch has no unique DC state; this run shows the state it takes with VDD ramping and
+* PD low, VSTORE at 0 V. It is printed, not held by a row.
+alterparam pdon=0
+reset
+save v(wake)
+tran 20n 25u
+meas tran wake_powerup_v find v(wake) at=25u
+
 let wake_fast = $wake_fast
+let wake_slow = $wake_slow
+let bias_slow_na = $bias_slow_na
 let wake_max_v = (wake_fast + wake_slow + abs(wake_fast - wake_slow)) / 2
 let bias_fast_na = $bias_fast_na
-print wake_max_v bias_fast_na bias_slow_na
+print wake_max_v bias_fast_na bias_slow_na wake_powerup_v
 .endc
 .end

@@ -21,16 +21,16 @@ column names the bench or run of this project that covers the finding today.
      - Temperature-compensated trip within 1 mV/K, nearest-code trim search at 27 C, budget of
        20 mV residual, 43 mV drift and 15 mV drift mismatch.
      - ``trim`` bench (search at 27 C, threshold at the corner temperature in the same session)
-       for the threshold and threshold_mismatch rows at tt, ss_cold and ff_hot. The crossing
-       runs at ss 70 C and ff 0 C are not run yet.
+       for the threshold and threshold_mismatch rows at tt, ss_cold and ff_hot, and at the
+       crossings ss_hot and ff_cold (1.0037 and 1.0040 V, doc/crossings.md).
    * - F2
      - Code 0 misses 990 MHz once the 100 fF pad and the 1 nH bondwire at RFX are counted
        (951 to 986 MHz at ss_cold with MIM at +10%).
      - serious
      - One coil model (19 nH plus 1 nH of bondwire), match to R_LP with Cs of about 0.36 pF,
        at most 0.84 pF at RFX at code 0, at least 1.6 pF at code 15, bank Q of 80.
-     - ``tune`` bench at every corner on the schematic. The extracted dw_tune and dw_rect and the
-       crossing runs of ss transistors with bcs caps (and ff with wcs) are not built yet.
+     - ``tune`` bench at every corner on the extracted dw_tune and dw_rect, and at the crossings
+       ss_cold_bcs and ff_hot_wcs (1054.7 and 1005.2 MHz at code 0, doc/crossings.md).
    * - F3
      - An untrimmed limiter knee moves about 180 mV over temperature and 180 mV over process,
        against a 250 mV window between 1.2 and 1.45 V.
@@ -116,7 +116,9 @@ that covers each finding today, and says where nothing does yet.
        capacitive path for fast steps and a release within 1 us.
      - ``loop`` (knee, VSTORE at 40 uA, own current at 1.1 V, gain, sweeps up and down, release
        time, phase margin), ``charge`` (the limiter's sink while VSTORE charges from 0 V) and
-       ``clamp`` at every corner. No row holds the release time or the charge figures yet.
+       ``clamp`` at every corner. No row holds the release time or the charge figures yet, and
+       the release is not met: at tt and at the crossing ss_hot the sink stays above 10 nA
+       10 us after VSTORE falls below the knee (4.1 us at ff_hot).
    * - R3
      - The detector's stack ran on nMOS off-leakage and settled in tens of us, so its trip lagged
        a ramp, DC sweeps through the Schmitt's jump failed, and ss_cold drifted and spread.
@@ -124,8 +126,8 @@ that covers each finding today, and says where nothing does yet.
      - A gate-tunnelling bias with a bounded spread, fast stack nodes, a compensated trip, and
        the trip found on a transient ramp.
      - ``trim`` (transient ramp at 1 mV/us, 10 mismatch samples) and ``startup`` (bias current
-       at the end of each ramp) at every corner. The crossing runs at ss 70 C and ff 0 C are not
-       run yet.
+       at the end of each ramp) at every corner, and ``trim`` at the six crossings
+       (doc/crossings.md).
    * - R4
      - The whole bench's host model had a second operating point with PD high from the start.
      - serious
@@ -141,8 +143,11 @@ that covers each finding today, and says where nothing does yet.
      - The clamp bench's DC knee sweep gave a figure once and none the next time.
      - moderate
      - Knee and trip found by methods that converge, each run twice at ss_cold.
-     - ``loop`` finds the knee by a DC sweep up from 0.6 V and ``trim`` by a transient. The two
-       repeat runs at ss_cold are not recorded yet.
+     - ``loop`` finds the knee by a DC sweep up from 0.6 V (no operating point at 0 C), ``clamp``
+       by a 100 ms ramp and ``trim`` by a transient. Two runs each of ``clamp`` and ``trim`` at
+       ss_cold (`signoff sim signoff/didwake.toml clamp --corner ss_cold --samples 0`, and the
+       same for trim) printed the same figures: knee 1.3787 V, strong signal 1.3786 V, ripple
+       16.144 mV, WAKE at 2.385 us; threshold 1.001012 V, untrimmed 0.9847825 V.
    * - R7
      - The whole run starts near the trip and does not show a charge from a partial VSTORE.
      - minor
@@ -153,7 +158,10 @@ that covers each finding today, and says where nothing does yet.
        LVS sees each well as its diode's bulk (LU.b).
      - moderate
      - A stage tile with its well, ring and ties, repeated 16 times.
-     - Not covered yet: the dw_rect layout and the LU.b script are not built (signoff/pending).
+     - dw_rect drawn by layout/dw_rect.py: the analog configuration of dw_rect runs DRC and LVS
+       on it, and our own LU.b script counts its violations (a row of our own at 0). The planted
+       fault hold_cap_via (a missing via in the stage tile) is caught by LVS. The wells' junction
+       capacitance to VSTORE is modelled in neither netlist (signoff/pending).
    * - R9
      - A mirror multiplies current but not slope, so at ff_hot 0 dBm would hold VSTORE at 1.50
        to 1.72 V.
@@ -208,4 +216,6 @@ that covers each finding today, and says where nothing does yet.
      - moderate
      - A PD pulse at the start of every bench that reads WAKE.
      - ``clamp``, ``whole`` and ``wake`` start with a PD pulse, and ``startup`` ramps VDD with PD
-       asserted. The power-up state with VDD ramping and PD low is not shown by any bench yet.
+       asserted. A third ``startup`` run ramps VDD with PD low and prints WAKE at 25 us
+       (wake_powerup_v); no row holds it, and at tt it read 55 nV (`signoff sim
+       signoff/didwake.toml startup --corner tt`).

@@ -113,6 +113,24 @@ netlists, and the rule scripts need a Python with the klayout module (`$PYTHON_E
 While signoff/pending lists rows that are not met and parts that are not built, the check ends
 SIGNOFF OPEN.
 
+## Planted faults
+
+`signoff run` plants each fault of a configuration in a copy of the project and checks that a
+passing item then fails. Each patch in tests/faults says in its first lines that it is a
+deliberate test bug.
+
+| Fault | Configuration | Patch | Caught by |
+|---|---|---|---|
+| comparator_flavour | signoff/didwake.toml | the comparator's thick-oxide pMOS in dw_det drawn as thin oxide | the threshold row (the trip fell to 0.52 V at tt in a scratch run) |
+| hold_cap_via | signoff/dw_rect.toml | the stage tile's hold-node via from Metal1 to Metal2 left out of layout/dw_rect.py | LVS (51 nets against 35) |
+
+The plan named swapped trim bits as the circuit fault. A swap is not caught by the threshold
+row, because the trim tries every code at 27 C and keeps the nearest, so a swap only renames the
+codes: with the TRIM2 switch's gate wired to TRIM1, scratch runs of the trim bench read 1.062,
+1.042 and 0.937 V at tt, ss_cold and ff_hot, all inside 0.9 to 1.1 V. The comparator flavour slip
+stands in its place. The fault that must move a figure of the model waits for the model
+(signoff/pending).
+
 ## Run times
 
 The RF transients are slow, and none of them stays within 4 minutes on one thread. The step is
@@ -152,5 +170,6 @@ ss_cold runs that fall back to the transient operating point add CPU that gives 
 | layout/ | the scripts that draw dw_rect and dw_tune, and our own LU.b and wide-metal rule scripts |
 | tests/cases/ | known-answer cases for the trim search, and their runner |
 | tests/rules/ | test layouts for the rule scripts, and their runner |
-| doc/ | design review, design failures and block notes |
-| crossings/ | the crossing corners for `make crossings`, run outside CI |
+| tests/faults/ | the planted faults' patches |
+| doc/ | design review, design failures, crossing runs and block notes |
+| crossings/ | the crossing corners for `make crossings`, run outside CI; figures in doc/crossings.md |

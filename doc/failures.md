@@ -373,6 +373,73 @@ replaced by a resistor or with 1 ohm), and the loop bench's DC sweeps fail it to
 rectifier's diodes out of the loop bench's copies made Newton fail even at tt, because their
 nodes then float on gmin, so that was dropped.
 
+## Clamp bench's code search at ss_cold
+
+The clamp bench's code search holds VSTORE at 1.1 V through a switch and takes each code's
+operating point from the cold transient start. That start failed at ss_cold at every step tried
+(see the entry above). On copies of its deck at ss_cold (scratch runs, no figures kept) the start
+converged only with the hold switch at 1 ohm and the rectifier's start values at the held 1.1 V;
+a 1 kohm switch, a 1 kohm or 1 S conductance in a B-source, the host's WAKE load, DC sources in
+place of the pulses, or the 1 ohm switch with the start values at 0 V all failed. The bench now
+has a 1 ohm switch and starts from 1.1 V, and the search picks code 4 (912.8 MHz) at ss_cold.
+
+## Clamp bench's knee ramp at ss_cold
+
+With the search mended, the clamp bench's knee ramp (1.1 to 1.6 V in 1 ms, no tone) found no
+knee at ss_cold: the limiter sank 7.8 nA at 1.45 V, where a DC sweep of dw_det and dw_clamp alone
+at ss_cold reads 237 uA at 1.40 V and a knee between 1.35 and 1.37 V. In a copy of the deck the
+sense node sp lagged VSTORE and the reference R rose from 0.58 to 0.74 V, coupled up by the
+sense device's gate on pA of pull-down. A 20 ms ramp read 1.43 V and a 100 ms ramp 1.379 V, with
+the same CPU time (about 7 s), since the step is held by the 100 us print step. The ramp is now
+100 ms at every corner. The full clamp runs of the mended bench (`signoff sim
+signoff/didwake.toml clamp --corner C --samples 0`) read a knee of 1.379 V at ss_cold, and at
+ss_cold strong_signal 1.379 V, limiter_stability 16.1 mV and strong_signal_wake 1 (WAKE in
+2.39 us), all met. At tt the 1 ms ramp had read 1.381 V and the 100 ms ramp reads 1.319 V,
+as the loop bench's DC sweep does (1.321 V); ff_hot reads 1.229 and 1.230 V. The run from the
+knee changed with it at tt: from 1.381 V the tone's first rise turned the shunt hard on and
+VSTORE fell to 0.92 V within 2 us, so strong_signal and limiter_stability read 1.381 V and
+15.3 mV, met; from 1.319 V VSTORE overshoots to 1.815 V and reads 98.5 mV, both missed (next
+entry).
+
+## Loop bench's DC sweeps at 0 C, second round
+
+The loop bench still has no operating point at 0 C: at ss_cold, and in the crossing runs at
+ss_cold_high, ss_cold_bcs and ff_cold (doc/crossings.md). Tried on copies of its sweep at ss_cold
+(scratch runs), each failing with "timestep too small" at the detector's bias node `a`:
+- 1 pS shunts on the rectifier's 32 pump nodes, with the default transient fallback: every point
+  needed gmin stepping or the fallback, and the sweep stopped at 1.05 V.
+- The same with a 1 pS shunt on `a` as well (0.1% of its 0.24 nA bias): stopped at 1.23 V.
+- `rshunt` of 1 pS on every node: dynamic gmin stepping served each point, about 7 s each, and
+  the sweep stopped at 1.22 V.
+- abstol 1 pA in place of 1 fA, no shunts: stopped at 1.24 V.
+- The first-order transient start from zero with the shunts, as in the code search: failed at
+  the first point.
+The knee at ss_cold is about 1.38 V, so each sweep stopped short of it. Not fixed; the phase
+margin at 0 C stays pending.
+
+## Strong signal from the knee
+
+At tt (knee 1.319 V) the clamp bench's run from the knee overshoots to 1.815 V, and at ff_hot
+(1.229 V, code 8) to 1.964 V, against the 1.5 V limit, with 98.5 and 120.3 mV of ripple. A copy of
+that run alone (scratch runs, 2 us, no other change) printed the nodes: at 0 dBm from the knee
+VSTORE rises 3.6 V/us, to 1.65 V at 100 ns and 1.96 V at 218 ns. The shunt gate g follows mostly
+through the coupling cap, from -0.04 V to 0.55 V by 200 ns, and the shunt sinks at most 21 uA with
+g near 0.60 V. The reference node R is coupled up from 0.64 to 1.07 V at 200 ns and is back at
+0.66 V by 1 us, and VSTORE then falls slowly, held by the coupling cap on g, to 1.45 V at 2 us;
+the ripple figure over the last microsecond is that fall, not RF. Attempts, each from the knee at
+ff_hot:
+- Coupling cap 8 um square in place of 5.5 um: 1.883 V peak, 1.518 V at the end.
+- Coupling cap 12 um square: 1.836 V peak, 1.632 V at the end.
+- 12 um square of MIM from R to VSS, which held R between 0.64 and 0.72 V: 1.786 V peak,
+  1.507 V at the end.
+None reaches 1.5 V, and none was taken. The attempts were run at ff_hot only. The shunt needs
+about 0.37 V more gate than at its knee for 20 uA, and the capacitive path has a gain below one
+while the sense current, nA at the knee, can't move g within the 200 ns in which the tone lifts
+the store. A larger resistor between the last stage and the store was set aside without a run: it
+would lift the last stage above VSTORE, where the isolated wells' junctions to their ring on
+VSTORE (modelled in neither netlist) would conduct past it. strong_signal and limiter_stability
+stay pending at tt and ff_hot.
+
 ## Code search of the clamp bench with PD high
 
 The clamp bench drove PD high for the first 20 ns to clear the level shifter, but the code search
