@@ -44,6 +44,15 @@ def tie(sheet, cell, x, y):
     sheet.box(cell, CONT, x + 0.42, y + 0.42, x + 0.58, y + 0.58)
 
 
+def isolated_well(sheet, cell, x):
+    # a 20 um square of nBuLay ringed by n-well: an isolated p-well 16 um by 16 um inside
+    sheet.box(cell, NBULAY, x, -2, x + 20, 18)
+    sheet.box(cell, NWELL, x, -2, x + 20, 0)
+    sheet.box(cell, NWELL, x, 16, x + 20, 18)
+    sheet.box(cell, NWELL, x, 0, x + 2, 16)
+    sheet.box(cell, NWELL, x + 18, 0, x + 20, 16)
+
+
 def latchup_clean(sheet):
     cell = sheet.cell("lu_clean", 0, 0)
     tie(sheet, cell, 0, 0)
@@ -54,11 +63,7 @@ def latchup_clean(sheet):
     sheet.box(cell, ACTIV, 52, 0, 58, 1)
 
     # N+ in an isolated p-well with its own tie, far from every substrate tie
-    sheet.box(cell, NBULAY, 80, -2, 100, 18)
-    sheet.box(cell, NWELL, 80, -2, 100, 0)
-    sheet.box(cell, NWELL, 80, 16, 100, 18)
-    sheet.box(cell, NWELL, 80, 0, 82, 16)
-    sheet.box(cell, NWELL, 98, 0, 100, 16)
+    isolated_well(sheet, cell, 80)
     tie(sheet, cell, 84, 6)
     sheet.box(cell, ACTIV, 87, 6, 94, 7)
 
@@ -76,11 +81,7 @@ def latchup_violations(sheet):
     sheet.box(cell, ACTIV, 63, 0, 66, 1)
 
     # a tie inside an isolated p-well serves no N+ outside it
-    sheet.box(cell, NBULAY, 100, -2, 120, 18)
-    sheet.box(cell, NWELL, 100, -2, 120, 0)
-    sheet.box(cell, NWELL, 100, 16, 120, 18)
-    sheet.box(cell, NWELL, 100, 0, 102, 16)
-    sheet.box(cell, NWELL, 118, 0, 120, 16)
+    isolated_well(sheet, cell, 100)
     tie(sheet, cell, 108, 6)
     sheet.box(cell, ACTIV, 124, 6, 128, 7)
 
