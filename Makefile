@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 RUNS := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: all netlists update-netlists layout test sim check crossings clean
+.PHONY: all netlists update-netlists layout pictures test sim check crossings clean
 
 all: netlists layout
 
@@ -38,6 +38,13 @@ layout: $(LAYOUTS)
 build/gds/%.gds: layout/%.py
 	@mkdir -p build/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $< -rd out=$@
+
+# The layout pictures in doc/, made again by `make pictures` after a layout changes, and committed.
+pictures: $(LAYOUTS)
+	for cell in dw_rect dw_tune; do \
+	  klayout -zz -r layout/png.py -rd gds=build/gds/$$cell.gds -rd png=doc/$${cell}_layout.png \
+	    -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp || exit 1; \
+	done
 
 # OWN MEASUREMENT TESTS
 # The rule scripts need the klayout module, which $(PYTHON_EXE) has on this machine.

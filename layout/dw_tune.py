@@ -89,7 +89,10 @@ def topvia1_array(x, y, columns):
 # a Metal4 riser beside its pins, and the capacitors come down to the upper tracks on Metal4.
 TRACK_PITCH = 0.9
 TRACK_WIDTH = 0.4
-UPPER_NETS = ["VSS", "VDD", "supply", "plate0", "plate1", "plate2", "plate3",
+# Two empty tracks (names starting "gap") keep each pair of plate tracks apart: at one pitch
+# plate0 and plate1 coupled by 1.9 fF in extraction, with the gaps 0.5 fF.
+UPPER_NETS = ["VSS", "VDD", "supply", "plate0", "gap01a", "gap01b", "plate1", "gap12a", "gap12b",
+              "plate2", "gap23a", "gap23b", "plate3",
               "drive0", "drive1", "drive2", "drive3", "off0", "off1", "off2", "off3",
               "reference", "stack1", "stack2", "stack3", "stack4", "stack5", "bias", "pass_gate"]
 LOWER_NETS = ["TUNE0", "TUNE1", "TUNE2", "TUNE3", "gate0", "gate1", "gate2", "gate3",
@@ -221,14 +224,18 @@ x = mos("pmosHV", {"w": "0.3u", "l": "5u"}, x, "supply", "pass_gate", "stack3", 
 x = mos("pmosHV", {"w": "0.15u", "l": "8u"}, x, "VDD", "supply", "pass_gate", "VDD")
 
 # CAPACITORS
-# Unit array of 6 by 6 at an 8.4 um pitch. The outer ring and one corner of the core are
-# dummies with both plates on RFX, so they carry no signal.
+# Unit array of 6 by 6 at a 9.6 um pitch. The outer ring and one unit of the core are
+# dummies with both plates on RFX, so they carry no signal. The pitch leaves 2 um between
+# the units' Metal5 bottom plates, which reach 0.6 um past each MIM, for the plate lines.
+# Bit 3 fills the outer core columns and bit 2 is centred; bits 1 and 0 share the inner
+# columns with bit 2, so that no column carries more than two plate lines. Bit 1 sits half
+# a column off the centre.
 UNIT = 6.4
-PITCH = 8.4
-CORE = ["D332",   # core rows from the bottom, columns from the left; D is a dummy
-        "3213",
+PITCH = 9.6
+CORE = ["32D3",   # core rows from the bottom, columns from the left; D is a dummy
         "3123",
-        "2330"]
+        "3123",
+        "3203"]
 array_x = 4.0
 array_y = UPPER_BASE + TRACK_PITCH * len(UPPER_NETS) + 5.0
 unit_params = {"w": f"{UNIT}u", "l": f"{UNIT}u"}
@@ -256,19 +263,25 @@ for row in range(6):
             square("topvia1", ux + UNIT + 2.3, uy + UNIT / 2 + 0.45, 0.42)
 
 # Each core column carries one Metal4 line per bit that it holds, down to the bit's track.
-TRACK_OFFSET = {0: 0.6, 1: 2.1, 2: 3.6, 3: 5.1}
+# The lines run in the gap to the right of the column, 1.2 um apart, and each unit reaches
+# its line by a Metal5 tab. With the lines under the other bits' plates, 1.5 um apart, at
+# an 8.4 um pitch, the plates coupled by 39 fF in all in extraction; here by 15 fF.
+PLATE_EDGE = UNIT + 0.6
 for column in range(4):
     ux = array_x + PITCH * (column + 1)
+    bits = sorted({int(code[column]) for code in CORE if code[column] != "D"})
+    line_x = {bit: ux + PLATE_EDGE + 0.35 + 1.2 * index for index, bit in enumerate(bits)}
     for row, code in enumerate(CORE):
         uy = array_y + PITCH * (row + 1)
         if code[column] == "D":
-            rect("metal5", ux + 0.5, uy - 2.0, ux + UNIT - 0.5, uy)
+            rect("metal5", ux + 0.5, uy - PITCH + PLATE_EDGE - 0.2, ux + UNIT - 0.5, uy)
             continue
         bit = int(code[column])
-        via4_array(ux + TRACK_OFFSET[bit], uy + UNIT / 2, 1, 3)
-    for bit in {int(code[column]) for code in CORE if code[column] != "D"}:
+        rect("metal5", ux + PLATE_EDGE - 0.2, uy + UNIT / 2 - 0.75, line_x[bit] + 0.2, uy + UNIT / 2 + 0.75)
+        via4_array(line_x[bit], uy + UNIT / 2, 1, 3)
+    for bit in bits:
         highest = max(row for row, code in enumerate(CORE) if code[column] == str(bit))
-        descend(f"plate{bit}", ux + TRACK_OFFSET[bit], array_y + PITCH * (highest + 1) + UNIT / 2 + 0.7, 0.26)
+        descend(f"plate{bit}", line_x[bit], array_y + PITCH * (highest + 1) + UNIT / 2 + 0.7, 0.26)
 
 array_right = array_x + PITCH * 5 + UNIT
 rect("topmetal1", array_x - 3.6, array_y - 3.6, array_right + 3.6, array_y + PITCH * 5 + UNIT + 3.6)

@@ -104,6 +104,7 @@ netlists, and the rule scripts need a Python with the klayout module (`$PYTHON_E
 | `make netlists` | types out the rectifier and its start values into build/gen, which signoff holds equal to ip/dw_rect.spice and benches/rect_ic.spice |
 | `make update-netlists` | copies them over the committed netlists after a generator changes |
 | `make layout` | draws dw_rect and dw_tune with the kit's PCells into build/gds |
+| `make pictures` | renders the two layouts into doc/dw_rect_layout.png and doc/dw_tune_layout.png, which are committed |
 | `make test` | runs the trim search on the known answers in tests/cases, and the LU.b and wide-metal scripts on test layouts with known violations |
 | `make sim` | runs the whole circuit at the typical corner and prints its figures |
 | `make check` | the test command: `make test`, then `signoff run` on every configuration in signoff/, failing unless it ends SIGNOFF PASS or SIGNOFF OPEN, and prints the CPU time of its runs in core-minutes |

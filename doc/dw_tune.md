@@ -9,16 +9,25 @@ stack, so the TUNE pins see only thick-oxide gates.
 ## Layout
 
 The cell is drawn by `layout/dw_tune.py` with the kit's PCells (`make layout` writes
-build/gds/dw_tune.gds). It is 273.8 by 117.5 um, 32,172 um2, of which 27% is MIM.
+build/gds/dw_tune.gds). It is 273.8 by 122.9 um, 33,650 um2, of which 25% is MIM.
 
-- The 15 switched units sit in a 4 by 4 common-centroid core at 8.4 um pitch. Bits 1 to 3 are
-  centred on the core, and the LSB pairs with one dummy of the core.
+- The 15 switched units sit in a 4 by 4 core at 9.6 um pitch. Bit 3 fills the two outer core
+  columns and bit 2 is centred on the core; bits 1 and 0 share the two inner columns with bit 2,
+  so that no column carries more than two plate lines. Bit 1 sits half a column off the centre,
+  and the LSB shares its column with one dummy of the core.
 - A ring of 20 dummy units surrounds the core. Both plates of each dummy are on RFX, so they add
   no capacitance and LVS drops them.
 - One TopMetal1 sheet covers the array and the fixed shunt and reaches the bottom plate of the
   series cap, so RFX is short and wide.
 - The switches (18 um and two fingers a unit) sit in the device row below the array. Each
-  column brings one Metal4 line per bit down to them.
+  core column brings one Metal4 line per bit down to them, in the 2 um gap to its right, the
+  two lines 1.2 um apart, and each unit reaches its line by a Metal5 tab. The plate tracks in
+  the device row are two empty tracks apart.
+- The first drawing ran the plate lines under the other bits' plates, 1.5 um apart, at an
+  8.4 um pitch, and the plates coupled by 39 fF in all (extracted bank deck at tt, `signoff run
+  signoff/dw_tune.toml`); 17.8 fF of it was between bits 2 and 3. The present drawing couples
+  them by 14.9 fF in all and 3.1 fF between bits 2 and 3, for 12.6 fF more at RFX at code 0
+  (374.3 against 361.7 fF at tt), mostly from the larger RFX sheet.
 - The reservoir of the gate drive is two 58 um squares in parallel, because the DRC deck limits
   one MIM to 5625 um2. LVS matches them to the schematic's single 82 um device within 1%.
 
@@ -26,28 +35,32 @@ build/gds/dw_tune.gds). It is 273.8 by 117.5 um, 32,172 um2, of which 27% is MIM
 
 ## Extracted against schematic
 
-The drawn array adds 98 fF at code 0 and 76 fF at code 15 at RFX, mostly from the plates' own
-coupling to the RFX sheet and to each other, and the drawn rectifier adds about 43 fF more. With
-the first fixed shunt of 315 fF the extracted bank alone reached only 964.5 MHz at code 0 at
-ss_cold. The shunt was cut to 223 fF for the bank, and then to 153 fF (10.1 um) once the
-rectifier was drawn too, where 223 fF read 972.2 MHz. The schematic alone now resonates well
-above the drawn cells.
+The first drawing of the array added 98 fF at code 0 and 76 fF at code 15 at RFX, mostly from
+the plates' own coupling to the RFX sheet and to each other, and the drawn rectifier adds about
+43 fF more. With the first fixed shunt of 315 fF the extracted bank alone reached only
+964.5 MHz at code 0 at ss_cold. The shunt was cut to 223 fF for the bank, and then to 153 fF
+(10.1 um) once the rectifier was drawn too, where 223 fF read 972.2 MHz. The schematic alone now
+resonates well above the drawn cells.
 
-The bank's own figures come from `signoff run signoff/dw_tune.toml` with the 223 fF shunt. The
-resonances come from `signoff sim signoff/didwake.toml tune --corner C` with the 153 fF shunt,
-both dw_tune and dw_rect drawn and extracted (capacitance only) and the other blocks on the
-schematic.
+The bank's own figures come from `signoff run signoff/dw_tune.toml` and the resonances from
+`signoff sim signoff/didwake.toml tune --corner C`, both with the 153 fF shunt and the present
+drawing. In the resonance runs dw_tune and dw_rect are drawn and extracted (capacitance only) and
+the other blocks are on the schematic.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Bank capacitance, code 0 / code 15 (223 fF) | 432.9 / 1238.1 fF | 459.5 / 1352.3 fF | 406.4 / 1123.8 fF |
-| Bank span (own row, at least 503 fF) | 805.2 fF | 892.8 fF | 717.4 fF |
-| Lowest resonance, code 15 | 795.6 MHz | 766.8 MHz | 827.9 MHz |
-| Highest resonance, code 0 | 1028.9 MHz | 1002.0 MHz | 1058.2 MHz |
+| Bank capacitance, code 0 / code 15 | 374.3 / 1170.9 fF | 394.1 / 1278.1 fF | 354.6 / 1063.6 fF |
+| Bank span (own row, at least 503 fF) | 796.5 fF | 884.0 fF | 709.0 fF |
+| Lowest resonance, code 15 | 794.8 MHz | 766.1 MHz | 827.0 MHz |
+| Highest resonance, code 0 | 1023.5 MHz | 996.9 MHz | 1052.5 MHz |
+| Gate level | 1.011 V | 1.010 V | 0.993 V |
+| Loss resistance at the code nearest 915 MHz | 24.98 kohm (code 6) | 28.05 kohm (code 4) | 20.45 kohm (code 8) |
 
-The bank's loss resistance at the code nearest 915 MHz falls from 26.8 kohm on the schematic to
-23.3 kohm drawn at tt (code 6), and is 19.3 kohm at ff_hot (code 8). The sensitivity at tt falls
-with it, from 1.371 V to 1.223 V at -18 dBm (`signoff sim signoff/didwake.toml sens --corner tt`).
-Copies of that deck in plain ngspice showed the cause: with the 39 fF of coupling between the bit
-plates removed, VSTORE read 1.378 V and code 6 sat at 915.1 MHz. A switch under each unit, or a
-wider pitch with the plate lines in the gaps, would remove most of that coupling.
+The loss resistance at tt was 26.8 kohm on the schematic and 23.3 kohm with the first drawing,
+whose plates coupled by 39 fF. The sensitivity at tt fell with it, from 1.371 V to 1.223 V at
+-18 dBm with only dw_tune drawn (`signoff sim signoff/didwake.toml sens --corner tt`). Copies of
+that deck in plain ngspice showed the cause: with the coupling between the bit plates removed,
+VSTORE read 1.378 V. With both cells drawn the clean-clone CI run of 76931fc read 1.094 V at
+tt on the first drawing of the bank. The present drawing reads 1.120 V at tt, from slopes of
++0.61 and -0.22 mV/us at 1.063 and 1.140 V, with code 6 at 908.5 MHz (`signoff sim
+signoff/didwake.toml sens --corner tt` on the blocks of the commit that brought this drawing).

@@ -432,13 +432,16 @@ ff_hot:
 - Coupling cap 12 um square: 1.836 V peak, 1.632 V at the end.
 - 12 um square of MIM from R to VSS, which held R between 0.64 and 0.72 V: 1.786 V peak,
   1.507 V at the end.
-None reaches 1.5 V, and none was taken. The attempts were run at ff_hot only. The shunt needs
-about 0.37 V more gate than at its knee for 20 uA, and the capacitive path has a gain below one
-while the sense current, nA at the knee, can't move g within the 200 ns in which the tone lifts
-the store. A larger resistor between the last stage and the store was set aside without a run: it
-would lift the last stage above VSTORE, where the isolated wells' junctions to their ring on
-VSTORE (modelled in neither netlist) would conduct past it. strong_signal and limiter_stability
-stay pending at tt and ff_hot.
+A longer copy of the tt run (8 us from the knee, scratch) peaked at 1.815 V at 0.57 us and fell
+through 1.714, 1.593 and 1.520 V at 2, 4 and 6 us to 1.466 V over its last 0.5 us, with the shunt
+at 20 uA and VSTORE still falling about 40 mV/us; 39.8 mV peak to peak over its last microsecond
+is still that fall. None reaches 1.5 V, and none was taken. The attempts were run at ff_hot only.
+The shunt needs about 0.37 V more gate than at its knee for 20 uA, and the capacitive path has a
+gain below one while the sense current, nA at the knee, can't move g within the 200 ns in which
+the tone lifts the store. A larger resistor between the last stage and the store was set aside
+without a run: it would lift the last stage above VSTORE, where the isolated wells' junctions to
+their ring on VSTORE (modelled in neither netlist) would conduct past it. strong_signal and
+limiter_stability stay pending at tt and ff_hot.
 
 ## Code search of the clamp bench with PD high
 
@@ -473,7 +476,27 @@ run started far below the limiter. The load is now taken at 1.15 V, above the tr
 - A cparasitic in a drawn cell's schematic fails LVS as an ideal element, so the array's load
   can't stand in the schematic as a wire load.
 - The drawn bank's plates couple by about 39 fF, and sensitivity at tt fell from 1.371 to
-  1.223 V. This is not fixed.
+  1.223 V with only the bank drawn. A scratch drawing with two empty tracks between each pair of
+  plate tracks (Metal3, beside the devices) cut plate0 to plate1 from 1.93 to 0.53 fF, but
+  plate1 to plate2 only from 8.17 to 7.38 fF and plate2 to plate3 from 17.77 to 16.32 fF (the
+  extracted bank deck at tt), so most of the coupling is in the array, where each column's
+  Metal4 plate lines run under the other bits' Metal5 plates. The drawing was not kept.
+- The clean-clone CI run of 76931fc read sensitivity 1.094 V at tt with both cells drawn, a miss.
+  With the six plate-to-plate capacitors deleted from its extracted netlist, copies of its sens
+  decks read 1.240 V at tt and 1.042 V at ss_cold (0.951 V with them), which bounds what the
+  coupling costs. The bottom plates reach 0.6 um past each MIM and leave 0.8 um between units,
+  so the lines went into gaps widened by a larger pitch (scratch drawings, the extracted bank
+  deck at tt, plate couplings in fF summed over the six pairs):
+  - 9.6 um pitch, three lines a column 0.6 um apart: 64.6, worse, with bits 2 and 3 at 33.6,
+    since the lines now ran side by side.
+  - 10 um pitch, 0.8 um apart: 47.6.
+  - 10 um pitch, the core rearranged so that no column holds more than two bits, 1.6 um apart:
+    16.3.
+  - 9.6 um pitch, the same core, 1.2 um apart: 18.2, and 14.9 with the plate tracks also two
+    empty tracks apart. Taken: code 0 rose 10.5 to 12.6 fF at RFX, tuning_high at ss_cold fell
+    from 1001.95 to 996.9 MHz, and sensitivity at tt read 1.116 V without the track gaps
+    (`signoff sim signoff/didwake.toml sens --corner tt` in a copy), and 0.958 V at ss_cold.
+    With the track gaps it reads 1.120 V at tt, met.
 
 ## Rule scripts
 
