@@ -41,43 +41,52 @@ Vforce VSTORE 0 dc 1.0
 .control
 set num_threads=1
 
+* RECTIFIER
+* With no tone the pump chain behind the last diode is a string of reverse-biased
+* diodes on fA to pA, which Newton can't solve at 0 C. Every copy below keeps of
+* dw_rect only the elements whose nodes all lie on o16, VSTORE and VSS (storage
+* cap, RF filter and their parasitics), at every corner. Continuation lines are
+* joined first. Fewer than three elements kept, or all of them, stops the run.
+shell cp cells.spice loop_cells.spice
+shell sed -i -e ":a" -e "N" -e "s/\\n+/ /" -e "ta" -e "P" -e "D" loop_cells.spice
+shell sed -i -e "/^\\.subckt dw_rect /I,/^\\.ends/Is/[[:space:]]\\+/ /g" -e "/^\\.subckt dw_rect /I,/^\\.ends/Is/[ ]*=[ ]*/=/g" -e "/^\\.subckt dw_rect /I,/^\\.ends/Is/[ ]*;.*//" -e "/^\\.subckt dw_rect /I,/^\\.ends/Is/^\\([rcl][^ ]* \\(o16\\|vstore\\|vss\\) \\(o16\\|vstore\\|vss\\) [^ ]\\)/@\\1/I" -e "/^\\.subckt dw_rect /I,/^\\.ends/Is/^\\(x[^ ]*\\( \\(o16\\|vstore\\|vss\\)\\)\\+ [^[:space:]=]\\+\\( [^[:space:]=]\\+=[^ ]*\\)*[ ]*\\)$/@\\1/I" -e "/^\\.subckt dw_rect /I,/^\\.ends/Is/^[^@.].*//" -e "/^\\.subckt dw_rect /I,/^\\.ends/Is/^@//" loop_cells.spice
+shell sed -n "/^\\.subckt dw_rect /I,/^\\.ends/Ip" cells.spice | grep "^[A-Za-z]" | sed -n "w loop_rect_full.spice"
+shell sed -n "/^\\.subckt dw_rect /I,/^\\.ends/Ip" loop_cells.spice | grep "^[A-Za-z]" | sed -n "w loop_rect_kept.spice"
+let rect_full = `cat loop_rect_full.spice | grep -c .`
+let rect_kept = `cat loop_rect_kept.spice | grep -c .`
+print rect_kept
+if rect_kept < 3 or rect_kept >= rect_full
+  echo "Error: the loop copy of dw_rect keeps $&rect_kept of its $&rect_full elements"
+  quit 1
+end
+
 * LIMITER CURRENT
 * The detector's load rises with VSTORE, so the limiter's own current is read
 * on its own. This copy has an ammeter on the storage pin of dw_clamp (vown)
 * and one in the sources of its devices to VSS (vsink). The detune switch is
 * left out, since its channel only carries RF. In transients vsink carries the
 * conduction current alone, not the charge of the limiter's capacitances.
-shell cp cells.spice loop_cells_own.spice
+shell cp loop_cells.spice loop_cells_own.spice
 shell sed -i -e "/^\.subckt dw_clamp /,/^\.ends dw_clamp/s/ VSTORE / vown /g" -e "/^\.subckt dw_clamp /,/^\.ends dw_clamp/s/ VSTORE / vown /g" -e "s/^\.subckt dw_clamp RFX vown /.subckt dw_clamp RFX VSTORE /" -e "/^\.subckt dw_clamp /a Vown VSTORE vown dc 0" -e "/^\.subckt dw_clamp /a Vsink vsink VSS dc 0" -e "/^\.subckt dw_clamp /,/^\.ends dw_clamp/s/^\\(X[^d][^ ]* [^ ]* [^ ]*\\) VSS \\([^ ]* sg13_[lh]v_nmos\\)/\\1 vsink \\2/" -e "/^\.subckt dw_clamp /,/^\.ends dw_clamp/s/^\\(Xd[^t][^ ]* [^ ]* [^ ]*\\) VSS \\([^ ]* sg13_[lh]v_nmos\\)/\\1 vsink \\2/" -e "/^\.subckt dw_clamp /,/^\.ends dw_clamp/s/^\\(X[^ ]*\\) VSS \\([^ ]* [^ ]* [^ ]* sg13_[lh]v_pmos\\)/\\1 vsink \\2/" loop_cells_own.spice
 shell cp run.sp loop_own.cir
 shell sed -i -e "/^\.control/,/^\.endc/d" -e "s/^\.include cells\.spice/.include loop_cells_own.spice/" loop_own.cir
 
 * SWEEP COPY
 * A capacitor has no part in the DC solution, so the sweep copy leaves Xcc
-* out. At ss_cold the rectifier's pump nodes fail Newton at every point, which
-* then falls back to a transient from 0 V of 10 us, and in it Xcc couples the
-* step of VSTORE onto G, where the restore sink takes milliseconds to remove it.
+* out. At 0 C some points still fail Newton on the tuning bank and fall back to
+* a transient from 0 V of 10 us, and in it Xcc couples the step of VSTORE onto
+* G, where the restore sink takes milliseconds to remove it.
 shell cp loop_cells_own.spice loop_cells_sweep.spice
 shell sed -i -e "/^\.subckt dw_clamp /,/^\.ends dw_clamp/s/^Xcc /*Xcc /" loop_cells_sweep.spice
 shell cp loop_own.cir loop_sweep.cir
 shell sed -i -e "s/^\.include loop_cells_own\.spice/.include loop_cells_sweep.spice/" loop_sweep.cir
 source loop_sweep.cir
-* COLD OPERATING POINT
-* At 0 C Newton and gmin stepping fail on the rectifier's pump nodes, which
-* have only fA to hold them where no .ic does, and leave NaN for ngspice's
-* transient op. In the cold the operating point is a transient op alone, from
-* zero, 2 s in 1 ms steps with first-order integration. `source` clears both
-* settings, so the block follows each source of a copy taken at a DC point.
-if $temp < 10
-  option maxord=1
-  optran 0 0 0 1m 2 0
-end
 
 * SINK SWEEPS
 * Up from well below the knee, then down from 1.6 V with a fresh operating
 * point. With every node of the loop held by a restoring current the two
-* sweeps are the same curve. Each fallback point at ss_cold takes about 5 s, so
-* the step is 10 mV and the crossings are read on the logarithm of the current.
+* sweeps are the same curve. Fallback points at 0 C take seconds each, so the
+* step is 10 mV and the crossings are read on the logarithm of the current.
 dc Vforce 0.6 1.6 0.01
 let isink = -i(Vforce)
 let own = i(v.xdut.xclamp.vown)
@@ -153,15 +162,19 @@ destroy
 * series voltage source and a shunt current source at the cut for Middlebrook's
 * double injection. Side x is driven by the cut, side y drives it. A copy whose
 * instance line is not found gets no sources, and its figures then fail.
-shell cp cells.spice loop_cells_gate.spice
+shell cp loop_cells.spice loop_cells_gate.spice
 shell sed -i -e "/^\.subckt dw_clamp /,/^\.ends dw_clamp/s/^Xsh VSTORE g /Xsh VSTORE gx /" -e "/^Xsh VSTORE gx /a Vinj gx g dc 0 ac 1" -e "/^Xsh VSTORE gx /a Iinj 0 gx dc 0 ac 0" loop_cells_gate.spice
-shell cp cells.spice loop_cells_source.spice
+shell cp loop_cells.spice loop_cells_source.spice
 shell sed -i -e "/^\.subckt dw_clamp /,/^\.ends dw_clamp/s/^Xs g r sp sp /Xs g r spx spx /" -e "/^Xs g r spx spx /a Vinj spx sp dc 0 ac 1" -e "/^Xs g r spx spx /a Iinj 0 spx dc 0 ac 0" loop_cells_source.spice
-shell cp cells.spice loop_cells_sense.spice
+shell cp loop_cells.spice loop_cells_sense.spice
 shell sed -i -e "/^\.subckt dw_clamp /,/^\.ends dw_clamp/s/^Xpd sp sp VSTORE VSTORE /Xpd sp sp vx vx /" -e "/^\.subckt dw_clamp /,/^\.ends dw_clamp/s/^Xcc VSTORE g /Xcc vx g /" -e "/^\.subckt dw_clamp /,/^\.ends dw_clamp/s/^Xf VSTORE LIM /Xf vx LIM /" -e "/^Xpd sp sp vx vx /a Vinj vx VSTORE dc 0 ac 1" -e "/^Xpd sp sp vx vx /a Iinj 0 vx dc 0 ac 0" loop_cells_sense.spice
 foreach cut gate source sense
   shell cp run.sp loop_{$cut}.cir
-  shell sed -i -e "/^\.control/,/^\.endc/d" -e "s/^\.include cells\.spice/.include loop_cells_{$cut}.spice/" -e "s/^Vforce VSTORE 0 dc 1\.0/Vforce choke 0 dc 1.0/" -e "/^Vforce choke 0 /a Lchoke choke VSTORE 1e9" loop_{$cut}.cir
+  shell sed -i -e "/^\.control/,/^\.endc/d" -e "s/^\.include cells\.spice/.include loop_cells_{$cut}.spice/" -e "s/^Vforce VSTORE 0 dc 1\.0/Vforce choke 0 dc 1.0/" -e "/^Vforce choke 0 /a Lchoke choke VSTORE 1e9" -e "/^Vforce choke 0 /a .include loop_start.ns" loop_{$cut}.cir
+  shell cp loop_cells_{$cut}.spice loop_cells_{$cut}_start.spice
+  shell sed -i -e "/^\.subckt dw_clamp /,/^\.ends dw_clamp/s/^Xcc /*Xcc /" loop_cells_{$cut}_start.spice
+  shell cp run.sp loop_{$cut}_start.cir
+  shell sed -i -e "/^\.control/,/^\.endc/d" -e "s/^\.include cells\.spice/.include loop_cells_{$cut}_start.spice/" loop_{$cut}_start.cir
 end
 
 * LOOP GAIN
@@ -175,6 +188,11 @@ end
 * convention. A loop gain that
 * stays below one has no crossover and cannot meet -1, so that case prints its
 * peak gain and counts as 90 degrees.
+* At 0 C Newton fails on the tuning bank for some cases, and the transient
+* fallback leaves VSTORE near 0 V behind the choke. Each case therefore starts
+* from nodesets written at the end of a DC sweep up to its level, taken on a
+* start copy of the same cut with VSTORE forced and Xcc left out. A case whose
+* VSTORE is more than 1 mV off its level stops the run.
 set xnodes = ( xdut.xclamp.gx xdut.xclamp.spx xdut.xclamp.vx )
 set ynodes = ( xdut.xclamp.g xdut.xclamp.sp vstore )
 set pm_list = ( )
@@ -183,21 +201,26 @@ foreach cut gate source sense
   set ynode = $ynodes[1]
   shift xnodes
   shift ynodes
-  source loop_{$cut}.cir
-  if $temp < 10
-    option maxord=1
-    optran 0 0 0 1m 2 0
-  end
   set levels = ( $points )
   foreach feed 10n 1u 40u
     set level = $levels[1]
     shift levels
+    source loop_{$cut}_start.cir
+    let start_step = ($level - 0.6)/20
+    dc Vforce 0.6 $level $&start_step
+    wrnodev loop_start.ns
+    shell sed -i -e "s/^\.ic /.nodeset /" loop_start.ns
+    source loop_{$cut}.cir
     alter vforce dc = $level
     alter v.xdut.xclamp.vinj acmag = 1
     alter i.xdut.xclamp.iinj acmag = 0
     op
     set vdc = "$&v(vstore)"
     set gdc = "$&v(xdut.xclamp.g)"
+    if abs($vdc - $level) > 1m
+      echo "Error: the $cut cut at $feed settled at $vdc V, not at $level V"
+      quit 1
+    end
     ac dec 20 1 10g
     let tv = -v($ynode)/v($xnode)
     set vplot = "$curplot"

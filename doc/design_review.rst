@@ -117,8 +117,12 @@ that covers each finding today, and says where nothing does yet.
      - ``loop`` (knee, VSTORE at 40 uA, own current at 1.1 V, gain, sweeps up and down, release
        time, phase margin), ``charge`` (the limiter's sink while VSTORE charges from 0 V) and
        ``clamp`` at every corner. No row holds the release time or the charge figures yet, and
-       the release is not met: at tt and at the crossing ss_hot the sink stays above 10 nA
-       10 us after VSTORE falls below the knee (4.1 us at ff_hot).
+       the release is not met. With the rectifier's pump chain left out of the loop bench (as
+       it now is, so that the bench solves at 0 C) the sink falls below 10 nA 8.98 us after
+       VSTORE falls below the knee at tt and 3.66 us at ff_hot; with the whole rectifier it had
+       not released within 10 us at tt, and at the crossing ss_hot it does not with either.
+       The phase margin is met at tt, ss_cold and ff_hot (51.4, 78.6 and 52.9 degrees) and
+       missed at the crossing ff_cold (39.2 degrees, signoff/pending).
    * - R3
      - The detector's stack ran on nMOS off-leakage and settled in tens of us, so its trip lagged
        a ramp, DC sweeps through the Schmitt's jump failed, and ss_cold drifted and spread.
@@ -143,7 +147,7 @@ that covers each finding today, and says where nothing does yet.
      - The clamp bench's DC knee sweep gave a figure once and none the next time.
      - moderate
      - Knee and trip found by methods that converge, each run twice at ss_cold.
-     - ``loop`` finds the knee by a DC sweep up from 0.6 V (no operating point at 0 C), ``clamp``
+     - ``loop`` finds the knee by a DC sweep up from 0.6 V, ``clamp``
        by a 100 ms ramp and ``trim`` by a transient. Two runs each of ``clamp`` and ``trim`` at
        ss_cold (`signoff sim signoff/didwake.toml clamp --corner ss_cold --samples 0`, and the
        same for trim) printed the same figures: knee 1.3787 V, strong signal 1.3786 V, ripple

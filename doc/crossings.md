@@ -104,21 +104,27 @@ value there. Listed in signoff/pending (crossing-trim-sample).
 
 ## loop: limiter phase margin and knee
 
-| Corner | limiter_phase_margin (at least 45 degrees) | Knee (10 nA) | VSTORE at 40 uA | Own current at 1.1 V | Release |
-|---|---|---|---|---|---|
-| ss_cold_high | no value | | | | |
-| ff_hot_low | 56.95 degrees | 1.326 V | 1.385 V | 0.82 nA | 4.08 us |
-| ss_cold_bcs | no value | | | | |
-| ff_hot_wcs | 55.03 degrees | 1.330 V | 1.388 V | 0.81 nA | 4.44 us |
-| ss_hot | 65.29 degrees | 1.287 V | 1.335 V | 0.06 nA | not within 10 us |
-| ff_cold | no value | | | | |
+The loop figures come from `signoff sim crossings/didwake.toml loop --corner C` on the blocks of
+commit 3a83833 with the loop bench that keeps of dw_rect only its output network (Design
+failures, "Loop bench's DC sweeps at 0 C, third round"), run on 2026-12-25. dw_rect and dw_tune
+are extracted, the other blocks are schematic.
 
-At every 0 C crossing the loop bench's DC sweeps have no operating point ("timestep too small",
-at the detector's bias node at ss and at the bank's plate node plate2 at ff_cold), as at ss_cold
-(Design failures, "Loop bench's DC sweeps at 0 C, second round"). The margin and knee are met
-where they were measured. At ss_hot the limiter's sink stayed above 10 nA 10 us after VSTORE
-fell below the knee, as at tt; no row holds the release time yet (design review, R2). The loop
-at 0 C is listed in signoff/pending under limiter_phase_margin.
+| Corner | limiter_phase_margin (at least 45 degrees) | Worst cut | Knee (10 nA) | VSTORE at 40 uA | Own current at 1.1 V | Release |
+|---|---|---|---|---|---|---|
+| ss_cold_high | 81.68 degrees | sense, 10 nA | 1.366 V | 1.385 V | 0.014 nA | 8.67 us |
+| ff_hot_low | 54.94 degrees | source, 10 nA | 1.326 V | 1.385 V | 0.82 nA | 3.66 us |
+| ss_cold_bcs | 78.22 degrees | sense, 10 nA | 1.361 V | 1.379 V | 0.014 nA | 7.38 us |
+| ff_hot_wcs | 53.02 degrees | source, 10 nA | 1.330 V | 1.388 V | 0.81 nA | 3.99 us |
+| ss_hot | 65.63 degrees | gate, 10 nA | 1.287 V | 1.335 V | 0.056 nA | not within 10 us |
+| ff_cold | 39.23 degrees, missed | gate, 10 nA | 1.304 V | 1.330 V | 0.18 nA | 7.56 us |
+
+The margin misses at ff_cold, where the gate cut at 10 nA crosses over at 9.0 kHz with 39.2
+degrees. Every cut there sits at the same operating point, reached by Newton with no fallback.
+It is listed in signoff/pending (crossing-limiter-margin). The knee and the 40 uA level are met
+at every crossing. The earlier bench, with the whole rectifier, read 56.95 and 55.03 degrees at
+ff_hot_low and ff_hot_wcs: the pump chain carries a few nA when hot, and leaving it out lowers
+the margin at 10 nA by about 2 degrees there, and shortens the release, since the chain's charge
+no longer flows back into VSTORE. No row holds the release time yet (design review, R2).
 
 ## Not run at the crossings
 

@@ -282,7 +282,7 @@ At ss_cold the DC sweep of the loop bench fails Newton at every point in the rec
 nodes (removing the rectifier alone lets it converge), so each point falls back to a 10 us
 transient from 0 V. With the coupling cap in the sweep that transient couples the step onto g
 (knee 0.73 V), and without it g cannot charge in 10 us (no knee up to 1.6 V). The loop bench
-gives no figure at ss_cold (signoff/pending).
+gave no figure at ss_cold until the third round of its DC sweeps (below).
 ## Charge drawn at the detector's trip
 
 With 20 nA fed into VSTORE from 0 V, VSTORE fell from 1.0 V to 0.66 V within 20 us of the trip
@@ -414,8 +414,36 @@ ss_cold_high, ss_cold_bcs and ff_cold (doc/crossings.md). Tried on copies of its
 - abstol 1 pA in place of 1 fA, no shunts: stopped at 1.24 V.
 - The first-order transient start from zero with the shunts, as in the code search: failed at
   the first point.
-The knee at ss_cold is about 1.38 V, so each sweep stopped short of it. Not fixed; the phase
-margin at 0 C stays pending.
+The knee at ss_cold is about 1.38 V, so each sweep stopped short of it. Fixed in the third round
+(next entry).
+
+## Loop bench's DC sweeps at 0 C, third round
+
+The rectifier is not inside the limiter loop. With no tone its pump chain behind the last diode
+is a string of reverse-biased diodes, and the loop sees of it the storage cap and the RF filter.
+The loop bench's netlist copies now keep of dw_rect only the elements whose nodes all lie on o16,
+VSTORE and VSS (six on the extracted cell, three on the schematic), at every corner, and the run
+stops if it keeps fewer than three or all of them (rect_kept).
+- With the chain gone the cold start block (first-order transient from zero) itself failed at
+  the first sweep point, on the bank's plate node plate2. It was removed, and the sweeps and the
+  release then converge at ss_cold.
+- Three of the nine AC cases at ss_cold still failed Newton on the tuning bank, and the transient
+  fallback left VSTORE at about 1 mV behind the 1 GH choke, so they read 144 and 90 degrees from
+  a wrong operating point. Each case now starts from nodesets written at the end of a DC sweep up
+  to its level on a copy of the same cut with VSTORE forced, and a case that settles more than
+  1 mV off its level stops the run.
+- ngspice's `shell` command strips braces and single backslashes, removes the spaces around `=`,
+  takes `>` as its own redirection and lowercases commands in backquotes, so the reduction is
+  written with sed.
+
+`signoff sim signoff/didwake.toml loop --corner C` then read 78.57 degrees at ss_cold (worst cut
+the sense at 10 nA, knee 1.361 V), 51.38 at tt (51.33 with the whole rectifier) and 52.90 at
+ff_hot (54.78). When hot the chain carries a few nA (the bench's load at 1.1 V falls from 34.3
+to 30.7 nA at ff_hot without it), and leaving out its conductance and charge lowers the margin
+at 10 nA by about 2 degrees and shortens the release: 8.98 us at tt, where the whole rectifier
+had not released 10 us after the knee, and 3.66 against 4.07 us at ff_hot. The release figure is
+therefore optimistic. The cold runs take 8 to 10 minutes each, against 3.6 before, because the
+tuning bank still sends some sweep points at 0 C to the transient fallback.
 
 ## Strong signal from the knee
 
