@@ -14,9 +14,11 @@ and, for the threshold, slow at 70 C and fast at 0 C.
 | ss_hot | ss | 1.08 V | 70 C | wcs |
 | ff_cold | ff | 1.32 V | 0 C | bcs |
 
-All figures below come from one run of `make -k -j3 crossings` on 2026-12-24, on the blocks and
-benches of commit 5a0aba5 (the clamp and startup benches, changed after it, are not among the
-crossing benches). Each figure came from
+Unless a section says otherwise, the figures below come from one run of `make -k -j3 crossings`
+on 2026-12-24, on the blocks and benches of commit 5a0aba5 (the clamp and startup benches,
+changed after it, are not among the crossing benches). The tune and loop runs were made again
+after the bank was drawn again and the loop bench changed; ihost, istore, trim and wake were not
+run again on the new drawing of the bank. Each figure came from
 
     signoff sim crossings/didwake.toml BENCH --corner CORNER --out build/crossings/BENCH.CORNER
 
@@ -26,21 +28,26 @@ specification's, except limiter_phase_margin, which is our own.
 
 ## tune: tuning range and gate level
 
+The bank was drawn again after the run above (plate lines in the gaps, commit 3a83833), so the
+tune figures come from `signoff sim crossings/didwake.toml tune --corner C` on that drawing, run
+on 2026-12-25.
+
 | Corner | tuning_low (at most 840 MHz) | tuning_high (at least 990 MHz) | Gate level (1.0 V +/-50 mV) | Code nearest 915 MHz, its loss |
 |---|---|---|---|---|
-| ss_cold_high | 766.8 MHz | 1002.0 MHz | 1.033 V | 4 (912.8 MHz), 27.0 kohm |
-| ff_hot_low | 827.9 MHz | 1058.2 MHz | 0.983 V | 8 (909.3 MHz), 19.2 kohm |
-| ss_cold_bcs | 826.9 MHz | 1054.7 MHz | 1.010 V | 8 (907.6 MHz), 20.3 kohm |
-| ff_hot_wcs | 767.6 MHz | 1005.2 MHz | 0.993 V | 4 (914.9 MHz), 24.0 kohm |
-| ss_hot | 766.1 MHz | 999.6 MHz | 0.844 V, outside | 4 (911.2 MHz), 16.1 kohm |
-| ff_cold | 828.6 MHz | 1060.2 MHz | 1.168 V, outside | 8 (910.4 MHz), 26.6 kohm |
+| ss_cold_high | 766.1 MHz | 996.9 MHz | 1.033 V | 4 (912.8 MHz), 29.1 kohm |
+| ff_hot_low | 827.0 MHz | 1052.4 MHz | 0.983 V | 8 (911.0 MHz), 20.3 kohm |
+| ss_cold_bcs | 826.0 MHz | 1049.1 MHz | 1.010 V | 8 (909.3 MHz), 21.6 kohm |
+| ff_hot_wcs | 766.9 MHz | 1000.1 MHz | 0.993 V | 4 (914.9 MHz), 25.8 kohm |
+| ss_hot | 765.4 MHz | 994.7 MHz | 0.844 V, outside | 4 (911.2 MHz), 17.5 kohm |
+| ff_cold | 827.7 MHz | 1054.5 MHz | 1.168 V, outside | 8 (912.1 MHz), 28.1 kohm |
 
 Both rows hold at every crossing. The bank's gate drive leaves its 1.0 V +/-50 mV budget at the
 two corners where process and temperature cross: 0.844 V at ss_hot and 1.168 V at ff_cold. Its
 reference tracks process at a given temperature and temperature at a given process, not the
-two crossed. At ss_hot the lower gate level leaves a bank loss of 16.1 kohm (3.4 R_LP) at the
+two crossed. At ss_hot the lower gate level leaves a bank loss of 17.5 kohm (3.7 R_LP) at the
 code nearest 915 MHz, under the 5 R_LP that the plan budgets at slow corners; ss_cold_bcs reads
-20.3 kohm (4.2 R_LP). Listed in signoff/pending (crossing-gate-level).
+21.6 kohm (4.5 R_LP). With the first drawing of the bank these read 16.1 and 20.3 kohm, and
+tuning_high was 5 MHz higher at every crossing. Listed in signoff/pending (crossing-gate-level).
 
 ## ihost: host current at codes 0 and 15
 
