@@ -2,17 +2,21 @@ import os
 
 import pya
 
+DIODE_WIDTH = float(globals().get("diode_width", 10.0))  # um, or -rd diode_width=W
+PUMP_SIDE = float(globals().get("pump_side", 10.0))  # um, or -rd pump_side=S
+
 STAGES = 16
-PITCH = 12.0          # tile width, set by the 10u pump cap and its bottom plate
-TAIL = 20.0           # last tile, set by the 18u output cap
-INNER_X = 4.51        # first diode's active area inside a tile
+PITCH = PUMP_SIDE + 2.0               # bottom plates 0.6 um beyond the pump caps and 0.8 um apart
+TAIL = 20.0                           # last tile, set by the 18u output cap
+INNER_X = 4.51                        # first diode's active area inside a tile
 INNER_Y = 2.4
-BAND = 15.3           # height of the substrate tie ring
-LINK_Y = 7.4          # pump node link between tiles
-LINK = "Metal4"       # pump node links, high above the substrate
-BUS_Y = 13.92         # VSTORE bus on Metal3, over the isolation ring
-RAIL_Y = -13.6        # VSS rail on Metal5, under the hold caps
-FEED_Y = 30.0         # first level of the RF tree on Metal5
+BAND = INNER_Y + DIODE_WIDTH + 2.9    # substrate tie ring height, 0.6 um clear of the nBuLay
+LINK_Y = 7.4                          # pump node link between tiles
+LINK = "Metal4"                       # pump node links, high above the substrate
+BUS_Y = INNER_Y + DIODE_WIDTH + 1.52  # VSTORE bus on Metal3, over the isolation ring
+RAIL_Y = -13.6                        # VSS rail on Metal5, under the hold caps
+PUMP_Y = BAND + 1.9                   # pump caps above the substrate tie ring
+FEED_Y = PUMP_Y + PUMP_SIDE + 2.8     # first level of the RF tree on Metal5
 FEED_STEP = 4.0
 
 LAYERS = {
@@ -57,6 +61,12 @@ def label(layer, text, x, y, port=False):
 def pcell(name, x, y, **params):
     cell = layout.create_cell(name, "SG13_dev", params)
     top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+    return cell
+
+
+def top_plate(cell, x, y):
+    # the kit's MIM top plate overhangs or undercuts its cap by a side-dependent amount
+    return cell.dbbox_per_layer(index["TopMetal1"]).moved(x, y)
 
 
 def stack(x, y, first, last):
@@ -97,11 +107,12 @@ def tie_ring(x1, y1, x2, y2, p_type):
 
 def diode(x, y):
     # nmos with its gate tied to the left strip, contacted above the channel
-    pcell("nmos", x, y, w="10u", l="0.13u", ng="1")
-    box("GatPoly", x + 0.255, y + 10.18, x + 0.555, y + 10.48)
-    box("Cont", x + 0.325, y + 10.25, x + 0.485, y + 10.41)
-    box("Metal1", x + 0.07, y + 10.2, x + 0.535, y + 10.46)
-    box("Metal1", x + 0.07, y + 10.0, x + 0.23, y + 10.46)
+    pcell("nmos", x, y, w="%gu" % DIODE_WIDTH, l="0.13u", ng="1")
+    channel_end = y + DIODE_WIDTH
+    box("GatPoly", x + 0.255, channel_end + 0.18, x + 0.555, channel_end + 0.48)
+    box("Cont", x + 0.325, channel_end + 0.25, x + 0.485, channel_end + 0.41)
+    box("Metal1", x + 0.07, channel_end + 0.2, x + 0.535, channel_end + 0.46)
+    box("Metal1", x + 0.07, channel_end, x + 0.23, channel_end + 0.46)
 
 
 def strip_via(x, y, right):
@@ -117,6 +128,7 @@ def strip_via(x, y, right):
 def tile(stage, x0, width):
     """Well of hold node o<stage> in [x0, x0 + width]; stage 0 is the substrate diode."""
     ix, iy = x0 + INNER_X, INNER_Y
+    iy_end = iy + DIODE_WIDTH
     left, right = stage > 0, stage < STAGES
     middle = "o%d" % stage if stage else "VSS"
 
@@ -125,9 +137,9 @@ def tile(stage, x0, width):
 
     # ISOLATED WELL
     if stage:
-        box("nBuLay", ix - 1.44, iy - 1.44, ix + 4.42, iy + 11.94)
-        ring("NWell", ix - 1.44, iy - 1.44, ix + 4.42, iy + 11.94, 0.84)
-        tie_ring(ix - 1.2, iy - 1.2, ix + 4.18, iy + 11.7, False)
+        box("nBuLay", ix - 1.44, iy - 1.44, ix + 4.42, iy_end + 1.94)
+        ring("NWell", ix - 1.44, iy - 1.44, ix + 4.42, iy_end + 1.94, 0.84)
+        tie_ring(ix - 1.2, iy - 1.2, ix + 4.18, iy_end + 1.7, False)
         stack(x0 + 6.0, BUS_Y, "Metal1", "Metal2")
         stack(x0 + 6.0, BUS_Y, "Metal2", "Metal3")
 
@@ -140,11 +152,11 @@ def tile(stage, x0, width):
     if right:
         diode(ix + 2.17, iy)
         strip_via(ix + 2.83, iy + LINK_Y - INNER_Y, True)
-    box("Activ", ix + 1.31, iy, ix + 1.67, iy + 10.0)
-    box("pSD", ix + 1.28, iy - 0.03, ix + 1.70, iy + 10.03)
-    contacts(ix + 1.31, iy, ix + 1.67, iy + 10.0)
-    box("Metal1", ix + 0.58, iy, ix + 2.40, iy + 10.0)
-    label("Metal1", middle, ix + 1.49, iy + 5.0)
+    box("Activ", ix + 1.31, iy, ix + 1.67, iy_end)
+    box("pSD", ix + 1.28, iy - 0.03, ix + 1.70, iy_end + 0.03)
+    contacts(ix + 1.31, iy, ix + 1.67, iy_end)
+    box("Metal1", ix + 0.58, iy, ix + 2.40, iy_end)
+    label("Metal1", middle, ix + 1.49, iy + DIODE_WIDTH / 2)
 
     if not stage:
         box("Metal1", ix + 1.24, 0.2, ix + 1.74, iy)
@@ -152,13 +164,17 @@ def tile(stage, x0, width):
     # PUMP CAP OF THE NEXT STAGE
     if right:
         pump = "a%d" % (stage + 1)
-        pcell("cmim", x0 + 1.0, 17.2, w="10u", l="10u")
+        cap_x = x0 + (width - PUMP_SIDE) / 2
+        cap = pcell("cmim", cap_x, PUMP_Y, w="%gu" % PUMP_SIDE, l="%gu" % PUMP_SIDE)
+        edge = top_plate(cap, cap_x, PUMP_Y).right
+        riser = edge - 0.82
+        jumper_y = BAND + 0.3
         box(LINK, ix + 2.83, LINK_Y - 0.2, x0 + width + INNER_X + 0.15, LINK_Y + 0.2)
-        box(LINK, x0 + 10.02, LINK_Y - 0.2, x0 + 10.42, 15.6)
-        stack(x0 + 10.22, 15.6, LINK, "TopMetal1")
+        box(LINK, riser - 0.2, LINK_Y - 0.2, riser + 0.2, jumper_y)
+        stack(riser, jumper_y, LINK, "TopMetal1")
         # The jumper ends flush with the top plate, since a 0.18 um step fails TM1.a.
-        box("TopMetal1", x0 + 9.4, 15.6, x0 + 11.04, 18.5)
-        label(LINK, pump, x0 + 10.22, 12.0)
+        box("TopMetal1", edge - 1.64, jumper_y, edge, PUMP_Y + 1.3)
+        label(LINK, pump, riser, 12.0)
 
     # HOLD CAP
     if stage:
@@ -195,9 +211,11 @@ box("Metal3", filter_x + 0.05, LINK_Y + 4.56, filter_x + 0.45, BUS_Y)
 
 # STORAGE CAP
 store = end + 1.5
-pcell("cmim", store + 0.6, RAIL_Y, w="32u", l="32u")
+storage = pcell("cmim", store + 0.6, RAIL_Y, w="32u", l="32u")
+plate_top = top_plate(storage, store + 0.6, RAIL_Y).top
 stack(end - 0.7, BUS_Y, "Metal3", "TopMetal1")
-box("TopMetal1", end - 0.7, BUS_Y - 0.82, store + 2.0, BUS_Y + 0.82)
+# Wide diodes lift the bus over the top plate, so the strip then reaches 1.64 um down into it.
+box("TopMetal1", end - 0.7, min(BUS_Y - 0.82, plate_top - 1.64), store + 2.0, BUS_Y + 0.82)
 
 # VSTORE BUS AND VSS RAIL
 box("Metal3", PITCH + INNER_X, BUS_Y - 0.32, end - 0.4, BUS_Y + 0.32)
@@ -208,14 +226,14 @@ box("Metal5", 0, RAIL_Y - 0.6, store + 1.0, RAIL_Y + 0.8)
 # the source and not the pump nodes. Every plate is fed through the same length of
 # Metal5: each level joins the midpoints of the level below in pairs.
 points = [k * PITCH + PITCH / 2 for k in range(STAGES)]
-height = 27.8
+height = PUMP_Y + PUMP_SIDE - 0.2   # risers start inside the bottom plates
 level = 0
 while len(points) > 1:
     y = FEED_Y + level * FEED_STEP
     pairs = []
     for left, right in zip(points[0::2], points[1::2]):
         for x in (left, right):
-            box("Metal5", x - 1.0, height if level else 27.0, x + 1.0, y + 1.0)
+            box("Metal5", x - 1.0, height, x + 1.0, y + 1.0)
         box("Metal5", left - 1.0, y - 1.0, right + 1.0, y + 1.0)
         pairs.append((left + right) / 2)
     points, height, level = pairs, y, level + 1
