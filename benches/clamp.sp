@@ -57,6 +57,13 @@ Vhold hold_ctl 0 pwl(0 {hold} 1n {hold} 1.1n {keep})
 Shold knee_drive VSTORE hold_ctl 0 swhold
 .model swhold sw vt=0.5 vh=0.1 ron=1 roff=1e15
 
+* SEARCH HOLD
+* 1 ohm beside the switch during the code search only. With the switch alone the
+* cold operating point at ss_cold failed from the second code on once the
+* rectifier had 15 um diodes.
+.param rsearch=1
+Rsearch knee_drive VSTORE {rsearch}
+
 * START
 * The rectifier's stages start on the loaded-law distribution of VSTORE's start.
 * The code search's cold operating point starts from these values too, and it
@@ -85,6 +92,7 @@ set num_threads=1
 * 1.6 V, and 20 ms read 1.43 V; 100 ms reads within 20 mV of a DC sweep of the
 * limiter alone. The store's charging current, 0.01 nA here, drops out of the
 * difference.
+alterparam rsearch = 1e15
 alterparam sweep = 0.5
 alterparam rfon = 0
 alterparam pdpulse = 1

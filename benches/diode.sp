@@ -1,6 +1,6 @@
 * one diode-connected sg13_lv nMOS of the rectifier, DC sweep
 Vanode anode 0 0
-Xdiode anode anode 0 0 sg13_lv_nmos w=10u l=0.13u ng=1
+Xdiode anode anode 0 0 sg13_lv_nmos w=15u l=0.13u ng=1
 
 .control
 set num_threads=1

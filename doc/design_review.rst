@@ -64,7 +64,9 @@ column names the bench or run of this project that covers the finding today.
      - R_p = R_LP and Cs of 0.36 pF, a VSTORE load budget at 1.1 V, and the ratio of load to
        zero-bias diode current held at ss_cold. Diodes in isolated wells remove body effect.
      - ``sens`` at ss_cold, and the ``diode`` bench (one diode swept in DC at ss, 0 C) with its
-       comparison against the load budget in the rectifier notes.
+       comparison against the load budget in the rectifier notes. With 10 um diodes and pump
+       caps the drawn macro read 0.957 V at ss_cold; 15 um diodes with 14 um pump caps read
+       1.113 V there on the extracted cells (Design failures, "Sensitivity at ss_cold").
    * - F7
      - The rectifier's output time constant is 25 to 100 us at tt and up to 1 ms at ss_cold, so a
        bench that stops on a slope of 1% per us can report its own start value, and a whole run
@@ -151,7 +153,8 @@ that covers each finding today, and says where nothing does yet.
        by a 100 ms ramp and ``trim`` by a transient. Two runs each of ``clamp`` and ``trim`` at
        ss_cold (`signoff sim signoff/didwake.toml clamp --corner ss_cold --samples 0`, and the
        same for trim) printed the same figures: knee 1.3787 V, strong signal 1.3786 V, ripple
-       16.144 mV, WAKE at 2.385 us; threshold 1.001012 V, untrimmed 0.9847825 V.
+       16.144 mV, WAKE at 2.385 us; threshold 1.001012 V, untrimmed 0.9847825 V. These runs were
+       made with the 10 um rectifier and have not been repeated on the 15 um one.
    * - R7
      - The whole run starts near the trip and does not show a charge from a partial VSTORE.
      - minor

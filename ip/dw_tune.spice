@@ -5,20 +5,18 @@
 * the loss resistance of the 19 nH coil at Q 40 with its 1 nH bondwire
 Xcs RFIN RFX cap_cmim w=15.2u l=15.2u
 
-* FIXED SHUNT
-* 153 fF. The drawn array, its dummies and the RFX sheet add 98 fF at code 0 and 76 fF at
-* code 15, and the drawn rectifier about 43 fF more, so code 0 of the extracted macro sits near
-* 1000 MHz at ss_cold with MIM at +10%. The switched span is only what 840 to 990 MHz with
-* MIM at +/-10% needs, and fewer units are on at 915 MHz.
-* Note that the schematic alone lacks that load and resonates higher. LVS of the drawn cell
-* refuses a cparasitic, so no wire load stands in.
-Xcfix RFX VSS cap_cmim w=10.1u l=10.1u
+* NO FIXED SHUNT
+* The drawn array, its dummies and the RFX sheet add about 110 fF at code 0, and the drawn
+* rectifier with its 14 um pump caps more still, so the extracted macro's code 0 sits near
+* 1000 MHz at ss_cold with MIM at +10% with no fixed cap at all. The schematic alone lacks that
+* load and resonates higher. LVS of the drawn cell refuses a cparasitic, so no wire load
+* stands in.
 
 * TUNING BANK
 * Unit of 61 fF (6.4 um square) and 18 um of switch, scaled 1, 2, 4 and 8 times.
-* With both dw_tune and dw_rect drawn, code 15 reaches 796 MHz at tt and code 0 1029 MHz,
-* so MIM at -10% at ff_hot still gets below 840 MHz (828) and MIM at +10% at ss_cold above
-* 990 MHz (1002).
+* With both dw_tune and dw_rect drawn, code 15 reaches 794 MHz at tt and code 0 1022 MHz,
+* so MIM at -10% at ff_hot still gets below 840 MHz (824) and MIM at +10% at ss_cold above
+* 990 MHz (1000).
 * 18 um per unit holds the bank above 24 kohm in parallel at the code nearest 915 MHz
 * with the gates at 1.0 V at ss_cold. 270 um in all tunnels about 15 nA at ff_hot.
 * Each gate is fed through 44 kohm of rhigh, so an off switch's gate follows its drain

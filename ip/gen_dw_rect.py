@@ -18,7 +18,9 @@ def netlist(width_um, pump_um, hold_um, store_um, body, filter_um, filter_l_um):
         ".subckt dw_rect RFX VSTORE VSS",
         "",
         f"* diodes {width_um:g}u wide: zero-bias current against the detector load at ss_cold",
-        "* pump and hold caps far above the diode node capacitance, so the RF reaches every stage",
+        f"* pump caps {pump_um:g}u square: a pump node shares its swing with the diodes, so wider",
+        "* diodes need larger pump caps (wider diodes alone lose current at ss_cold)",
+        "* hold caps far above the diode node capacitance, so the RF reaches every stage",
         "* The pump cap's top plate is the pump node. The bottom plate's substrate capacitance",
         "* then loads RFX, and a pump node loses less of its swing to it.",
     ]
@@ -65,8 +67,8 @@ def netlist(width_um, pump_um, hold_um, store_um, body, filter_um, filter_l_um):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--width", type=float, default=10.0, help="diode width in um")
-    parser.add_argument("--pump", type=float, default=10.0, help="pump cap side in um")
+    parser.add_argument("--width", type=float, default=15.0, help="diode width in um")
+    parser.add_argument("--pump", type=float, default=14.0, help="pump cap side in um")
     parser.add_argument("--hold", type=float, default=10.0, help="hold cap side in um")
     parser.add_argument("--store", type=float, default=32.0, help="storage cap side in um")
     parser.add_argument("--filter", type=float, default=18.0, help="output cap side in um")

@@ -2,8 +2,8 @@ import os
 
 import pya
 
-DIODE_WIDTH = float(globals().get("diode_width", 10.0))  # um, or -rd diode_width=W
-PUMP_SIDE = float(globals().get("pump_side", 10.0))  # um, or -rd pump_side=S
+DIODE_WIDTH = float(globals().get("diode_width", 15.0))  # um, or -rd diode_width=W
+PUMP_SIDE = float(globals().get("pump_side", 14.0))  # um, or -rd pump_side=S
 
 STAGES = 16
 PITCH = PUMP_SIDE + 2.0               # bottom plates 0.6 um beyond the pump caps and 0.8 um apart

@@ -287,26 +287,20 @@ array_right = array_x + PITCH * 5 + UNIT
 rect("topmetal1", array_x - 3.6, array_y - 3.6, array_right + 3.6, array_y + PITCH * 5 + UNIT + 3.6)
 label("topmetal1", "RFX", array_x + PITCH * 2.5 + UNIT / 2, array_y + PITCH * 2.5 + UNIT / 2 - 4.2)
 
-# Fixed shunt, 153 fF, top plate on the RFX sheet
-fixed_x = array_right + 8.0
-fixed_size = 10.1
-pcell("cmim", {"w": f"{fixed_size}u", "l": f"{fixed_size}u"}, fixed_x, array_y)
-via4_array(fixed_x + fixed_size / 2, array_y + 0.5, 5, 2)
-descend("VSS", fixed_x + fixed_size / 2, array_y + 0.8)
-sheet_top = array_y + fixed_size + 3.0
-rect("topmetal1", array_right, array_y - 3.6, fixed_x + fixed_size + 1.0, sheet_top)
-
 # Series cap, 349 fF, bottom plate reaching down to the RFX sheet
+series_x = array_right + 8.0
+sheet_top = array_y + 8.2
+rect("topmetal1", array_right, array_y - 3.6, series_x + 6.2, sheet_top)
 series_size = 15.2
 series_y = sheet_top + 2.0
-pcell("cmim", {"w": f"{series_size}u", "l": f"{series_size}u"}, fixed_x, series_y)
-rect("metal5", fixed_x - 0.6, array_y + fixed_size + 1.4, fixed_x + series_size + 0.6, series_y)
-topvia1_array(fixed_x + fixed_size / 2, sheet_top - 0.9, 9)
-label("topmetal1", "RFIN", fixed_x + series_size / 2, series_y + series_size / 2)
+pcell("cmim", {"w": f"{series_size}u", "l": f"{series_size}u"}, series_x, series_y)
+rect("metal5", series_x - 0.6, sheet_top - 1.6, series_x + series_size + 0.6, series_y)
+topvia1_array(series_x + 2.6, sheet_top - 0.9, 9)
+label("topmetal1", "RFIN", series_x + series_size / 2, series_y + series_size / 2)
 
 # Reservoir, two 58 um squares, since one MIM may not exceed 5625 um2
 reservoir_size = 58.0
-reservoir_x = fixed_x + series_size + 8.0
+reservoir_x = series_x + series_size + 8.0
 for half in range(2):
     rx = reservoir_x + half * (reservoir_size + 3.0)
     ry = array_y + 2.0

@@ -1,8 +1,8 @@
 # dw_rect notes
 
 The rectifier is a 16-stage Dickson chain of voltage doublers, 32 diode-connected sg13_lv nMOS
-in all, with 150 fF cap_cmim pump and hold capacitors and a 2 pF cap_cmim storage capacitor on
-VSTORE. The netlist is typed out by `ip/gen_dw_rect.py` (`make netlists`), so the stages stay
+in all, 15 um wide, with 294 fF (14 um) cap_cmim pump capacitors, 150 fF (10 um) hold
+capacitors and a 2 pF cap_cmim storage capacitor on VSTORE. The netlist is typed out by `ip/gen_dw_rect.py` (`make netlists`), so the stages stay
 identical.
 
 ## Diode bulk
@@ -37,13 +37,34 @@ VSTORE:
 The last two rows are at the RFX amplitude that the whole macro reaches at -18 dBm at tt. The
 input resistance there is 155 kohm (5 um) and 90 kohm (10 um), far above R_LP, so the wider
 diode costs no match. It adds about 0.13 pF at RFX (code 0 moves from 1098 to 1040 MHz at tt in the tune bench), which the tuning range absorbs. The diodes
-are 10 um wide. These runs were made in a scratch folder and are not part of CI.
+were 10 um wide at first. These runs were made in a scratch folder and are not part of CI.
+
+## Diode width and pump caps
+
+With both cells drawn, 10 um diodes and 10 um pump caps left the storage node at 0.957 V at
+ss_cold at -18 dBm. The rectifier's own bench at ss_cold with 0.33 V at RFX, about what the
+macro reaches there (schematic, scratch runs), showed that the pump cap and not the diode
+limits the chain:
+
+| Diodes | Pump caps | Current into VSTORE at 1.1 V |
+|---|---|---|
+| 10 um | 10 um | 1.14 nA |
+| 15 um | 10 um | 1.14 nA |
+| 10 um | 14 um | 1.90 nA |
+| 15 um | 14 um | 2.19 nA |
+
+A pump node shares its swing with the capacitance of its two diodes, and at ss_cold, where
+VA/nVT is about 12, each 1% of swing lost costs about 12% of the current. The diodes are now
+15 um wide and the pump caps 14 um. The larger rectifier adds about 125 fF at RFX, which the
+bank's fixed shunt gave back (see the dw_tune notes). Design failures, "Sensitivity at
+ss_cold", lists the attempts.
 
 ## Diode against the load budget (F6)
 
-The `diode` bench sweeps one diode of the chain (10 um by 0.13 um, bulk on its source) in DC.
-At ss_cold (ss, 0 C), from `signoff sim signoff/didwake.toml diode --corner ss_cold` on the
-schematic:
+The `diode` bench sweeps one diode of the chain (bulk on its source) in DC. The figures below
+are for the first 10 um by 0.13 um diode at ss_cold (ss, 0 C), from `signoff sim
+signoff/didwake.toml diode --corner ss_cold` on the schematic. The bench now sweeps the 15 um
+diode, and its zero-bias current scales with the width.
 
 | Forward bias | Current |
 |---|---|
@@ -64,9 +85,10 @@ less than this at RFX (see the sensitivity results), so sensitivity at ss_cold i
 ## Layout
 
 The cell is drawn by `layout/dw_rect.py` (`make layout`) with the kit's PCells and plain
-shapes, and the GDS goes to build/gds. It is a row of 16 tiles at a 12 um pitch, followed by
-a 20 um tail tile, the filter resistor and the storage cap. The cell measures 247 um by 67 um
-(16,546 um2).
+shapes, and the GDS goes to build/gds. It is a row of 16 tiles at a 16 um pitch, followed by
+a 20 um tail tile, the filter resistor and the storage cap. The cell measures 311 um by 76 um
+(23,632 um2). DIODE_WIDTH and PUMP_SIDE at the top of the script set the tile, and must match
+the generator's --width and --pump.
 
 ![dw_rect layout](dw_rect_layout.png)
 
@@ -102,8 +124,9 @@ Metal2, and Magic put 2.8 fF from each pump node to VSS. Links on Metal4 and swa
 brought that to 1.8 fF. In the rect bench at tt with 0.3 V and a 1.5 us run, the current rose
 from 10.75 to 11.15 nA (extracted), against 13.67 nA for the schematic of that time.
 
-Every pump node still carries about 6 fF that loses swing (1.8 fF to VSS, 1.2 fF to VSTORE
-and 2.9 fF to the two hold nodes beside its diode strips), against 150 fF of pump cap. The
+With the first 10 um tiles every pump node still carried about 6 fF that loses swing (1.8 fF
+to VSS, 1.2 fF to VSTORE and 2.9 fF to the two hold nodes beside its diode strips), against
+150 fF of pump cap. The
 diodes work in subthreshold, so this 4% loss of swing costs 16% of the current at tt (see
 the results below).
 
@@ -119,16 +142,18 @@ The rect bench drives RFX with 0.39 V at 915 MHz (-18 dBm into R_LP before the b
 holds VSTORE at 1.1 V, and averages the current into VSTORE from 3 to 4 us after the stages
 start on the uniform distribution. The row rect_current asks for the 8 nA load budget at
 every corner. From `signoff run signoff/dw_rect.toml` (extracted) and `signoff sim
-signoff/dw_rect.toml rect --corner CORNER --schematic`:
+signoff/dw_rect.toml rect --corner CORNER --schematic`, first with the 10 um tiles, then with
+15 um diodes and 14 um pump caps (extracted, `signoff sim signoff/dw_rect.toml rect --corner ss_cold`):
 
-| Corner | Schematic | Extracted |
-|---|---|---|
-| tt | 92.2 nA | 77.7 nA |
-| ss_cold | 5.47 nA | 3.39 nA |
-| ff_hot | 953.8 nA | 837.4 nA |
+| Corner | 10 um, schematic | 10 um, extracted | 15 um, extracted |
+|---|---|---|---|
+| tt | 92.2 nA | 77.7 nA | not run yet |
+| ss_cold | 5.47 nA | 3.39 nA | 5.60 nA |
+| ff_hot | 953.8 nA | 837.4 nA | not run yet |
 
-The row is missed at ss_cold on both netlists, for the reason given under the load budget above.
-DRC has no error and LVS matches (the same run).
+The row is missed at ss_cold, for the reason given under the load budget above, although the
+macro's own load at 1.1 V there (1.64 nA) is carried. DRC has no error and LVS matches (the same
+run).
 
 `signoff sim signoff/didwake.toml sens --corner tt` with the extracted rectifier and every
 other block as schematic gave a storage node of 1.120 V at -18 dBm (code 5, 908.2 MHz), against

@@ -1,8 +1,7 @@
 # dw_tune notes
 
 The tuning bank sits on RFX beside the rectifier. A series cap_cmim (15.2 um square) lifts the
-50 ohm port to the coil's loss resistance, a fixed shunt sets the top of the range, and four
-binary-weighted groups of 6.4 um unit caps are switched to VSS by sg13_lv nMOS. The switch
+50 ohm port to the coil's loss resistance, and four binary-weighted groups of 6.4 um unit caps are switched to VSS by sg13_lv nMOS. The switch
 gates are held near 1.0 V by a drive inside the cell that takes its level from a reference
 stack, so the TUNE pins see only thick-oxide gates.
 
@@ -17,8 +16,8 @@ build/gds/dw_tune.gds). It is 273.8 by 122.9 um, 33,650 um2, of which 25% is MIM
   and the LSB shares its column with one dummy of the core.
 - A ring of 20 dummy units surrounds the core. Both plates of each dummy are on RFX, so they add
   no capacitance and LVS drops them.
-- One TopMetal1 sheet covers the array and the fixed shunt and reaches the bottom plate of the
-  series cap, so RFX is short and wide.
+- One TopMetal1 sheet covers the array and reaches the bottom plate of the series cap, so RFX
+  is short and wide.
 - The switches (18 um and two fingers a unit) sit in the device row below the array. Each
   core column brings one Metal4 line per bit down to them, in the 2 um gap to its right, the
   two lines 1.2 um apart, and each unit reaches its line by a Metal5 tab. The plate tracks in
@@ -39,22 +38,25 @@ The first drawing of the array added 98 fF at code 0 and 76 fF at code 15 at RFX
 the plates' own coupling to the RFX sheet and to each other, and the drawn rectifier adds about
 43 fF more. With the first fixed shunt of 315 fF the extracted bank alone reached only
 964.5 MHz at code 0 at ss_cold. The shunt was cut to 223 fF for the bank, and then to 153 fF
-(10.1 um) once the rectifier was drawn too, where 223 fF read 972.2 MHz. The schematic alone now
-resonates well above the drawn cells.
+(10.1 um) once the rectifier was drawn too, where 223 fF read 972.2 MHz. When the rectifier's
+diodes grew to 15 um and its pump caps to 14 um it added about 125 fF more at RFX, and the shunt
+went altogether. With it cut to 5.2 um (41 fF) code 0 read 981.9 MHz at ss_cold, and with no
+shunt 999.9 MHz. The top of the range is now set by the bank's off state and the drawn cells,
+and the schematic alone resonates well above them.
 
 The bank's own figures come from `signoff run signoff/dw_tune.toml` and the resonances from
-`signoff sim signoff/didwake.toml tune --corner C`, both with the 153 fF shunt and the present
+`signoff sim signoff/didwake.toml tune --corner C`, both with no fixed shunt and the present
 drawing. In the resonance runs dw_tune and dw_rect are drawn and extracted (capacitance only) and
 the other blocks are on the schematic.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Bank capacitance, code 0 / code 15 | 374.3 / 1170.9 fF | 394.1 / 1278.1 fF | 354.6 / 1063.6 fF |
+| Bank capacitance, code 0 / code 15 | 217.1 / 1013.6 fF | 221.6 / 1105.6 fF | 212.7 / 921.7 fF |
 | Bank span (own row, at least 503 fF) | 796.5 fF | 884.0 fF | 709.0 fF |
-| Lowest resonance, code 15 | 794.8 MHz | 766.1 MHz | 827.0 MHz |
-| Highest resonance, code 0 | 1023.5 MHz | 996.9 MHz | 1052.5 MHz |
+| Lowest resonance, code 15 | 794.1 MHz | 767.4 MHz | 823.8 MHz |
+| Highest resonance, code 0 | 1022.0 MHz | 999.9 MHz | 1045.8 MHz |
 | Gate level | 1.011 V | 1.010 V | 0.993 V |
-| Loss resistance at the code nearest 915 MHz | 24.98 kohm (code 6) | 28.05 kohm (code 4) | 20.45 kohm (code 8) |
+| Loss resistance at the code nearest 915 MHz | 25.0 kohm (code 6) | 28.1 kohm (code 4) | 24.3 kohm (code 7) |
 
 The loss resistance at tt was 26.8 kohm on the schematic and 23.3 kohm with the first drawing,
 whose plates coupled by 39 fF. The sensitivity at tt fell with it, from 1.371 V to 1.223 V at

@@ -189,7 +189,9 @@ is 1 fS for every bench (signoff/didwake.toml, [spice] options).
 
 With the span cut to about 0.85 pF and no fixed capacitor, the code nearest 915 MHz moved up
 the bank and its loss resistance fell under 5 R_LP. A fixed 315 fF shunt holds the span's
-bottom, so that code sits near the middle at tt.
+bottom, so that code sits near the middle at tt. The drawn cells and the larger rectifier later
+took over that part, and the shunt went: the code nearest 915 MHz is code 6 at tt, 4 at ss_cold
+and 7 at ff_hot, with 25.0, 28.1 and 24.3 kohm.
 
 ## Self-cascode reference of the detector
 
@@ -557,3 +559,41 @@ run started far below the limiter. The load is now taken at 1.15 V, above the tr
 - The first drawing lowered sensitivity at tt from 1.371 V to 1.091 V. About 7 fF of lossy
   capacitance sat on each pump node, 2.8 fF of it to VSS. With the pump links on Metal4 and RFX
   on the caps' bottom plates it is 1.8 fF, and sensitivity reads 1.120 V. About 6 fF remains.
+
+## Sensitivity at ss_cold
+
+With both cells drawn, sensitivity at ss_cold read 0.951 V in the clean-clone CI run of 76931fc
+and 0.957 V with the present bank drawing (the schematic read 1.018 V). At ss, 0 C the chain's
+zero-bias current does not carry the store's load at 1.1 V. An operating point of the schematic
+blocks at ss_cold with each VSTORE pin held at 1.1 V split that load of 1.64 nA as 1.63 nA in the
+detector (0.44 nA in the h branch, 0.37 nA in the follower's level-shift sink, 0.37 nA in the stack
+bias itself, 0.26 nA in the comparator's hold sink and 0.19 nA in the pb reference), 14 pA in the
+clamp and 1.3 pA of the rectifier's own reverse current. Three attempts were made, each with
+`signoff sim signoff/didwake.toml sens --corner ss_cold` in a copy of the project:
+- Wider diodes and larger pump caps: 15 um diodes and 14 um pump caps (294 fF) in place of 10 and
+  10 um read 1.168 V on the schematic (1.360 V at tt). Each alone missed: 15 um diodes with the old
+  caps read 0.911 V, because the pump node shares its swing with the larger diode capacitance, and
+  14 um caps with the old diodes 1.038 V. The rectifier's own bench at ss_cold with 0.33 V at RFX
+  (schematic) read 1.14 nA for 10 and 10 um, 1.90 nA for 10 and 14 um and 2.19 nA for 15 and
+  14 um. The larger rectifier adds about 125 fF at RFX, and with the fixed shunt cut from 10.1 to
+  5.2 um to hold the tuning range the schematic read 1.143 V.
+- A smaller detector load: the h branch and the level-shift sink each on half a bias current cut
+  the load from 1.64 to 1.20 nA and read 0.996 V on the drawn cells, a miss. The thresholds after
+  trim read 1.019, 0.998 and 1.005 V at tt, ss_cold and ff_hot in nominal runs, but mismatch, the
+  loop, start-up and the whole bench were not run on it. Together with the first attempt the
+  schematic read 1.243 V.
+- Bank switches twice as wide, for a bank loss of 31.7 kohm in place of 19.9 kohm at the code
+  nearest 915 MHz (schematic), with the fixed shunt cut to 7 um to hold code 0: 0.997 V on the
+  schematic, worse. RFX reached 0.318 V in the tone against 0.325 V, for a reason not found, and the
+  host current at ff_hot rose from 20.3 to 35.7 nA.
+The first attempt was taken, with the fixed shunt removed (dw_tune notes) and dw_rect drawn
+again at a 16 um pitch. On the extracted cells `signoff sim signoff/didwake.toml sens --corner C`
+read 1.113 V at ss_cold (slopes +0.16 and -0.08 mV/us at 1.061 and 1.140 V, code 4 at
+915.0 MHz), 1.210 V at tt and 1.910 V at ff_hot, so the row is met at every corner. With the
+shunt at 5.2 um the search had picked code 3 at 920.1 MHz at ss_cold and read 1.232 V. The
+rectifier's own row at ss_cold rose from 3.39 to 5.60 nA, still under its 8 nA budget. The
+clamp bench's code search at ss_cold then failed its cold operating point from the second code
+on, with VSTORE held through the switch alone. In copies of its search (scratch runs) the switch
+with 0.5, 1 or 2 ms steps, 4 s, second-order integration or no hysteresis all failed, and a
+1 ohm resistor in place of the switch, or beside it, converged at every code. The bench now has
+that resistor beside the switch during the search only.
