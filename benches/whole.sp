@@ -143,6 +143,12 @@ delete all
 option abstol=1e-12 chgtol=1e-14
 save v(VSTORE) v(WAKE) v(vdd) v(PD) v(elapsed)
 
+* The cold code search leaves optran with gmin and source stepping off and a 2 s
+* transient start in 1 ms steps, and reset keeps them. That start cannot follow
+* the tone, and at ss_cold the 15 um rectifier needs it, so it is set back to
+* stepping and a 10 us start in 100 ns steps.
+optran 1 1 1 100n 10u 0
+
 * The run stops 1 us after the host has raised PD, which is 2 us after WAKE, since
 * nothing is left to see. The end values are read over its last 0.5 us.
 stop when v(elapsed) > 2

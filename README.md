@@ -17,68 +17,57 @@ Q 40) lift the 50 ohm port to the coil's loss resistance, which the rectifier's 
 
 ## Results
 
-All figures come from the schematic with estimated wire loads, since no block is drawn yet, and
-none comes from the model, which is not built. Unless a line says otherwise they were read from
-the clean-clone CI run of commit 72e0c4b (`.ci/run` with an empty HOME), whose blocks are those
-of this commit. That run was stopped during its last clamp run at ss_cold, so it gave no verdict.
-The clean-clone CI run of 5941dd1, with the same blocks, ended SIGNOFF OPEN and gave the same
-sens and clamp figures at tt and ff_hot. Every missed figure is listed in signoff/pending with
-its reason.
+The figures below come from the clean-clone CI run of commit CIHASH (`.ci/run` with an empty
+HOME), which ended SIGNOFF OPEN for didwake and dw_rect and SIGNOFF PASS for dw_tune. Sensitivity
+and the resonances run on dw_rect and dw_tune as drawn and extracted (capacitance only) with the
+other blocks on the schematic, and so does every other bench of the macro, since signoff
+assembles the drawn cells wherever a layout exists. None of the figures comes from the model,
+which is not built. Every missed figure is listed in signoff/pending with its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Sensitivity, VSTORE at -18 dBm | at least 1.1 V | 1.371 V | no value, missed | 1.748 V |
-| Lowest resonance | at most 840 MHz | 794.3 MHz | 1002.7 MHz, missed | 829.7 MHz |
-| Highest resonance | at least 990 MHz | 1035.5 MHz | 1002.9 MHz | 1071.5 MHz |
+| Sensitivity, VSTORE at -18 dBm | at least 1.1 V | 1.210 V | 1.113 V | 1.910 V |
+| Lowest resonance | at most 840 MHz | 794.1 MHz | 767.4 MHz | 823.8 MHz |
+| Highest resonance | at least 990 MHz | 1022.0 MHz | 999.9 MHz | 1045.8 MHz |
 | Threshold after trim at 27 C | 0.9 to 1.1 V | 0.997 V | 1.001 V | 1.026 V |
-| The same, 10 mismatch samples | 0.9 to 1.1 V | 0.988 to 1.019 V | 0.987 to 1.004 V | 0.969 to 1.026 V |
-| VSTORE current at 1.0 V | at most 10 nA | 4.61 nA | | |
-| Host current, armed | at most 50 nA | | | 20.3 nA |
-| Host current, PD | at most 50 nA | | | 23.1 nA |
-| WAKE after threshold + 20 mV | at most 50 us | 0.96 us | 2.05 us | 9.26 us |
-| VSTORE at 0 dBm | at most 1.5 V | 1.254 V | no value, missed | 1.819 V, missed |
-| VSTORE ripple at 0 dBm | at most 50 mV | 71.1 mV, missed | no value, missed | 363 mV, missed |
-| WAKE during the start-up ramps | at most 0.1 V | 0.78 uV | 0.44 uV | 5.7 uV |
-| Whole circuit at -18 dBm, WAKE then PD | 1 | 1 | no value, missed | 1 |
+| The same, 10 mismatch samples | 0.9 to 1.1 V | 0.986 to 1.015 V | 0.990 to 1.007 V | 0.974 to 1.015 V |
+| VSTORE current at 1.0 V | at most 10 nA | 4.70 nA | | |
+| Host current, armed | at most 50 nA | | | 19.8 nA |
+| Host current, PD | at most 50 nA | | | 22.6 nA |
+| WAKE after threshold + 20 mV | at most 50 us | 0.96 us | 2.05 us | 9.27 us |
+| VSTORE at 0 dBm | at most 1.5 V | 1.823 V, missed | 1.379 V | 1.970 V, missed |
+| VSTORE ripple at 0 dBm | at most 50 mV | 105.4 mV, missed | 21.4 mV | 130.3 mV, missed |
+| WAKE during the start-up ramps | at most 0.1 V | 0.78 uV | 0.43 uV | 5.7 uV |
+| Whole circuit at -18 dBm, WAKE then PD | 1 | 1 | FUNCSS | 1 |
 | Model against transistors at -20 dBm | at most 10% | not built | | |
-| Sensitivity at -24 dBm (stretch) | at least 1.1 V | 0.814 V, missed | | |
-| Limiter phase margin (own row) | at least 45 degrees | 47.2 | no value, missed | 54.0 |
-| WAKE from VSTORE at 0 V at 0 dBm (own row) | 1 | 1 (3.83 us) | no value, missed | 1 (3.42 us) |
-
-Every ss_cold figure marked "no value" has one cause. At ss, 0 C no operating point of the whole
-macro converges in Newton, gmin or source stepping, so ngspice falls back to its transient
-operating point. The rectifier's pump nodes are what fail: with the rectifier removed the loop
-bench's sweep converges. The fallback then either fails itself (sens, whole, clamp and loop at
-ss_cold stop with "timestep too small") or lands the bank's gate drive, which runs on pA, in the
-state with the gates off, which is why the lowest resonance at ss_cold reads 1002.7 MHz. The
-first circuit's benches at ss_cold used the same fallback, but its bank had no such drive.
-
-The whole bench of 72e0c4b lost its trim search, because the rectifier's start values held
-VSTORE at 1.0 V at the ramp's operating point. Its fix is in 5941dd1, and the whole figures are
-from that commit's clean-clone CI run (`.ci/run` with an empty HOME, SIGNOFF OPEN). At tt WAKE
-rose 0.92 us after VSTORE was stepped to 25 mV above the trip, and 0.56 us at ff_hot, and PD
-cleared it. A single run at ff_hot of the same bench with the rectifier's filter resistor as
-rhigh, a variant tried for the ss_cold operating point and dropped, read 0: WAKE was already
-high at 30 ns there, with the detector's operating point 30 mV below the trip in its hysteresis
-band.
-
-The limiter of this commit has a knee of 1.321 V at tt and 1.330 V at ff_hot (loop bench, its
-own sink at 10 nA), 40 uA at 1.353 and 1.388 V, a gain from VSTORE to the shunt gate of 10.6 and
-6.2 at the knee, and sinks 0.08 and 0.81 nA of its own at 1.1 V. It releases in 4.1 us at
-ff_hot, but at tt it has not released 10 us after VSTORE falls below the knee. The clamp bench's
-own DC sweep reads a knee of 1.01 V at tt and ff_hot, where the loop bench reads 1.32 V, because
-its operating point at 0.6 V is taken with the coupling cap in the circuit. Its run from the
-knee therefore starts at 1.01 V, and the 0 V run ends still rising (1.21 V at tt and 1.38 V at
-ff_hot after 4 us), so the strong-signal figure does not show the settled level under 0 dBm.
-With 2 uA fed into VSTORE from 0 V the limiter sinks up to 1.4 uA before VSTORE reaches 1.15 V
-(charge bench, `signoff sim signoff/didwake.toml charge --corner tt`, run by the limiter's
-second cut), so a strong tone charges the store more slowly than it should.
+| Sensitivity at -24 dBm (stretch) | at least 1.1 V | 0.805 V, missed | | |
+| Threshold untrimmed (stretch) | | 0.997 V | 0.985 V | 1.026 V |
+| Limiter phase margin (own row) | at least 45 degrees | 51.3 | 78.7 | 52.9 |
+| WAKE from VSTORE at 0 V at 0 dBm (own row) | 1 | 1 | 1 | 1 |
+| Rectifier current into 1.1 V at 0.39 V on RFX (dw_rect's own row) | at least 8 nA | 122.8 nA | 5.60 nA, missed | 1309 nA |
+| Bank span (dw_tune's own row) | at least 503 fF | 796.5 fF | 884.0 fF | 709.0 fF |
 
 The sensitivity bench runs twice, from 1.06 and 1.14 V, and reads the level where the slope of
-VSTORE crosses zero. At tt its slopes were 4.07 and 3.02 mV/us at 1.075 and 1.151 V, so the
-1.371 V figure lies outside the two windows and is an extrapolation; at ff_hot it is 1.748 V
-from slopes of 25.3 and 22.4 mV/us. A long single run at tt to compare with it has not been run.
-The load at 1.1 V read by the same bench is 6.8 nA at tt and 34.3 nA at ff_hot.
+VSTORE crosses zero. At ss_cold its slopes were +0.16 and -0.08 mV/us at 1.061 and 1.140 V, so
+the figure is an interpolation. At tt (+1.68 and +0.77 mV/us at 1.068 and 1.145 V) and ff_hot it
+is an extrapolation above the upper window. The load at 1.1 V read by the same bench is 6.83 nA at tt, 1.64 nA at ss_cold and 37.3 nA at ff_hot.
+A long run at tt was compared with it on the blocks of 3a83833 (the bank as drawn now, the
+first rectifier), where the bench read 1.120 V: started at 1.12 V with the tone on, VSTORE fell
+steadily by 0.06 to 0.08 mV/us over 20 us (windows 2.5 to 20 us), which by the two runs' slopes
+puts the settled level about 7 mV lower, near 1.113 V (scratch copy of the sens deck).
+
+The tone from the knee overshoots at tt and ff_hot: the shunt gate follows a 0 dBm rise mostly
+through the coupling cap, whose gain is below one, and the sense current of nA cannot move it
+within the 200 ns of the rise. The ripple figure over the last microsecond is then VSTORE still
+falling from that overshoot, not RF. At ss_cold the knee run holds VSTORE at its knee. From 0 V
+at 0 dBm WAKE rises at every corner (own row strong_signal_wake).
+
+The limiter (loop bench, its own sink at 10 nA) has a knee of 1.321, 1.361 and 1.330 V at tt,
+ss_cold and ff_hot, 40 uA at 1.353, 1.379 and 1.388 V, and a phase margin of 51.3, 78.7 and
+52.9 degrees at its worst cut. The loop bench keeps of the rectifier only its output
+network, and releases (the sink below 10 nA after VSTORE falls below the knee) in 9.0, 8.7 and
+3.7 us, which leaves out the charge of the pump chain and so reads short. The
+plan asks for a release within 1 us, which no row holds and which is not met.
 
 ## Ports
 

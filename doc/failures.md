@@ -597,3 +597,14 @@ on, with VSTORE held through the switch alone. In copies of its search (scratch 
 with 0.5, 1 or 2 ms steps, 4 s, second-order integration or no hysteresis all failed, and a
 1 ohm resistor in place of the switch, or beside it, converged at every code. The bench now has
 that resistor beside the switch during the search only.
+
+## Whole bench's tone start at ss_cold
+
+With the 15 um rectifier the whole bench's tone run at ss_cold lost its operating point in the
+clean-clone CI run of c026f37 (gmin and source stepping failed, then the transient start stopped
+on the bank's plate node plate2), so function read no value there. A copy of the tone run alone
+converged by gmin stepping, and a copy of the whole deck printed gmin and source stepping at 0
+after the reset before the tone: the cold code search's `optran 0 0 0 1m 2 0` survives `reset`,
+so the tone run's start ran 2 s in 1 ms steps with the tone on. Setting optran back (`optran 1 1 1
+100n 10u 0`) before the tone made the copy converge. The bench now does that before its tone run.
+The same search runs in the sens and clamp benches, whose tone runs converge by gmin stepping.
