@@ -128,27 +128,20 @@ held by the truncation error at gear, reltol 1e-4 on about 85 PSP devices. In a 
 bench at tt on the blocks of c6e23d5, reltol 1e-3 was 2.5 times faster, but VSTORE moved 15 mV
 away from the 1e-4 result within 2 us, which is too much for these figures. Each RF bench's
 simulated time is budgeted: sens two runs of 4 us of tone and a 20 us hold without tone, clamp
-4 us from 0 V and 2 us from the knee, whole 20 us of tone.
+4 us from 0 V and 2 us from the knee, whole 20 us of tone or less. A scratch copy of the sens
+deck at tt ran 20 us of tone after its code search in 2562 s on one thread, with five to seven
+other ngspice runs sharing the 8 cores, about 127 s of CPU per simulated us. The sens transient
+alone on an idle machine has not been timed.
 
-In the clean-clone CI run of 72e0c4b, with eight runs sharing the 8 cores, the runs took these
-wall times, one thread each.
+In the clean-clone CI run of CIHASH (`.ci/run` with an empty HOME), with the runs sharing the
+8 cores, one thread each, the longest runs took these wall times.
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| sens at -18 dBm | 13.5 min | stops at its operating point | 14.5 min |
-| clamp | 14.7 min | | 12.6 min |
-| loop | 28 s | 12.8 min, no value | |
-| trim, nominal run | 20 s | 18 s | 18 s |
+TIMEROWS
 
-The trim bench finds the trip on a transient ramp now, so its 33 runs take seconds each where
-the DC sweeps of the first circuit took about 7,700 s of CPU at ss_cold. The seconds per
-simulated us of the sens transient alone on one thread have not been measured on these blocks.
-
-The clean-clone CI run of 5941dd1 (`.ci/run` with an empty HOME) ended SIGNOFF OPEN in 37 min
-13 s on 8 cores, and `make check` printed 209.7 core-minutes of CPU for its runs, so a 2-core
-machine would need about 1 h 45 min, within its two hours but over the 200 core-minute and
-30-minute aims. The whole runs at tt and ff_hot (33 and 31 min) set the wall time, and the
-ss_cold runs that fall back to the transient operating point add CPU that gives no figure.
+That run ended in CIWALL on 8 cores, and `make check` printed CIMIN core-minutes of CPU for
+its sign-off runs, so a 2-core machine would need about CITWO, within its two hours. CITEXT
 
 ## Layout of the repository
 

@@ -143,13 +143,14 @@ holds VSTORE at 1.1 V, and averages the current into VSTORE from 3 to 4 us after
 start on the uniform distribution. The row rect_current asks for the 8 nA load budget at
 every corner. From `signoff run signoff/dw_rect.toml` (extracted) and `signoff sim
 signoff/dw_rect.toml rect --corner CORNER --schematic`, first with the 10 um tiles, then with
-15 um diodes and 14 um pump caps (extracted, `signoff sim signoff/dw_rect.toml rect --corner ss_cold`):
+15 um diodes and 14 um pump caps (extracted, from `signoff run signoff/dw_rect.toml` in the
+clean-clone CI run of c026f37):
 
 | Corner | 10 um, schematic | 10 um, extracted | 15 um, extracted |
 |---|---|---|---|
-| tt | 92.2 nA | 77.7 nA | not run yet |
+| tt | 92.2 nA | 77.7 nA | 122.8 nA |
 | ss_cold | 5.47 nA | 3.39 nA | 5.60 nA |
-| ff_hot | 953.8 nA | 837.4 nA | not run yet |
+| ff_hot | 953.8 nA | 837.4 nA | 1309 nA |
 
 The row is missed at ss_cold, for the reason given under the load budget above, although the
 macro's own load at 1.1 V there (1.64 nA) is carried. DRC has no error and LVS matches (the same

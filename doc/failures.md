@@ -608,3 +608,8 @@ after the reset before the tone: the cold code search's `optran 0 0 0 1m 2 0` su
 so the tone run's start ran 2 s in 1 ms steps with the tone on. Setting optran back (`optran 1 1 1
 100n 10u 0`) before the tone made the copy converge. The bench now does that before its tone run.
 The same search runs in the sens and clamp benches, whose tone runs converge by gmin stepping.
+With it the whole run at ss_cold (`signoff sim signoff/didwake.toml whole --corner ss_cold` on
+5aee51b) converged, but after VSTORE was stepped to 1.027 V WAKE did not rise within the 20 us
+run (wake_ok 0), where the 10 um rectifier woke in 7.35 us. The transient start runs the tone
+for 10 us, and whether that leaves the detector off its operating point has not been looked at.
+Not fixed; function at ss_cold is listed in signoff/pending.
