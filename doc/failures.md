@@ -594,7 +594,7 @@ shunt at 5.2 um the search had picked code 3 at 920.1 MHz at ss_cold and read 1.
 rectifier's own row at ss_cold rose from 3.39 to 5.60 nA, still under its 8 nA budget. The
 clamp bench's code search at ss_cold then failed its cold operating point from the second code
 on, with VSTORE held through the switch alone. In copies of its search (scratch runs) the switch
-with 0.5, 1 or 2 ms steps, 4 s, second-order integration or no hysteresis all failed, and a
+with 0.2, 0.5 or 2 ms steps, 4 s, second-order integration or no hysteresis all failed, and a
 1 ohm resistor in place of the switch, or beside it, converged at every code. The bench now has
 that resistor beside the switch during the search only.
 
