@@ -17,7 +17,7 @@ Q 40) lift the 50 ohm port to the coil's loss resistance, which the rectifier's 
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit CIHASH (`.ci/run` with an empty
+The figures below come from the clean-clone CI run of commit bdb1474 (`.ci/run` with an empty
 HOME), which ended SIGNOFF OPEN for didwake and dw_rect and SIGNOFF PASS for dw_tune. Sensitivity
 and the resonances run on dw_rect and dw_tune as drawn and extracted (capacitance only) with the
 other blocks on the schematic, and so does every other bench of the macro, since signoff
@@ -38,10 +38,11 @@ which is not built. Every missed figure is listed in signoff/pending with its re
 | VSTORE at 0 dBm | at most 1.5 V | 1.823 V, missed | 1.379 V | 1.970 V, missed |
 | VSTORE ripple at 0 dBm | at most 50 mV | 105.4 mV, missed | 21.4 mV | 130.3 mV, missed |
 | WAKE during the start-up ramps | at most 0.1 V | 0.78 uV | 0.43 uV | 5.7 uV |
-| Whole circuit at -18 dBm, WAKE then PD | 1 | 1 | FUNCSS | 1 |
+| Whole circuit at -18 dBm, WAKE then PD | 1 | 1 | 0, missed | 1 |
 | Model against transistors at -20 dBm | at most 10% | not built | | |
 | Sensitivity at -24 dBm (stretch) | at least 1.1 V | 0.805 V, missed | | |
-| Threshold untrimmed (stretch) | | 0.997 V | 0.985 V | 1.026 V |
+| Threshold untrimmed, middle code (stretch) | none | 0.997 V | 0.985 V | 1.026 V |
+| Its sigma, 10 mismatch samples at tt (stretch) | none | 11.9 mV | | |
 | Limiter phase margin (own row) | at least 45 degrees | 51.3 | 78.7 | 52.9 |
 | WAKE from VSTORE at 0 V at 0 dBm (own row) | 1 | 1 | 1 | 1 |
 | Rectifier current into 1.1 V at 0.39 V on RFX (dw_rect's own row) | at least 8 nA | 122.8 nA | 5.60 nA, missed | 1309 nA |
@@ -50,11 +51,17 @@ which is not built. Every missed figure is listed in signoff/pending with its re
 The sensitivity bench runs twice, from 1.06 and 1.14 V, and reads the level where the slope of
 VSTORE crosses zero. At ss_cold its slopes were +0.16 and -0.08 mV/us at 1.061 and 1.140 V, so
 the figure is an interpolation. At tt (+1.68 and +0.77 mV/us at 1.068 and 1.145 V) and ff_hot it
-is an extrapolation above the upper window. The load at 1.1 V read by the same bench is 6.83 nA at tt, 1.64 nA at ss_cold and 37.3 nA at ff_hot.
-A long run at tt was compared with it on the blocks of 3a83833 (the bank as drawn now, the
+is an extrapolation above the upper window. The load at 1.1 V read by the same bench is
+6.83 nA at tt, 1.64 nA at ss_cold and 37.3 nA at ff_hot. A long run at tt was compared with it on the blocks of 3a83833 (the bank as drawn now, the
 first rectifier), where the bench read 1.120 V: started at 1.12 V with the tone on, VSTORE fell
 steadily by 0.06 to 0.08 mV/us over 20 us (windows 2.5 to 20 us), which by the two runs' slopes
 puts the settled level about 7 mV lower, near 1.113 V (scratch copy of the sens deck).
+
+The whole run at ss_cold no longer wakes. Since the rectifier grew to 15 um diodes its tone run
+at ss_cold needs ngspice's transient start for its operating point, and after VSTORE is stepped
+to 25 mV above the trip WAKE did not rise within the 20 us run. With the 10 um rectifier the same
+run woke in 7.35 us. The cause is not found (Design failures, "Whole bench's tone start at
+ss_cold"), and the wake bench, which forces VSTORE, still reads 2.05 us at ss_cold.
 
 The tone from the knee overshoots at tt and ff_hot: the shunt gate follows a 0 dBm rise mostly
 through the coupling cap, whose gain is below one, and the sense current of nA cannot move it
@@ -66,8 +73,8 @@ The limiter (loop bench, its own sink at 10 nA) has a knee of 1.321, 1.361 and 1
 ss_cold and ff_hot, 40 uA at 1.353, 1.379 and 1.388 V, and a phase margin of 51.3, 78.7 and
 52.9 degrees at its worst cut. The loop bench keeps of the rectifier only its output
 network, and releases (the sink below 10 nA after VSTORE falls below the knee) in 9.0, 8.7 and
-3.7 us, which leaves out the charge of the pump chain and so reads short. The
-plan asks for a release within 1 us, which no row holds and which is not met.
+3.7 us, which leaves out the charge of the pump chain and so reads short. The aim is a release
+within 1 us, which no row holds and which is not met.
 
 ## Ports
 
@@ -133,15 +140,22 @@ deck at tt ran 20 us of tone after its code search in 2562 s on one thread, with
 other ngspice runs sharing the 8 cores, about 127 s of CPU per simulated us. The sens transient
 alone on an idle machine has not been timed.
 
-In the clean-clone CI run of CIHASH (`.ci/run` with an empty HOME), with the runs sharing the
+In the clean-clone CI run of bdb1474 (`.ci/run` with an empty HOME), with the runs sharing the
 8 cores, one thread each, the longest runs took these wall times.
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-TIMEROWS
+| sens at -18 dBm | 14.0 min | 15.2 min | 13.9 min |
+| clamp | 16.1 min | 18.0 min | 15.0 min |
+| whole | 5.1 min | 36.1 min | 4.7 min |
+| loop | 0.6 min | 7.8 min | 0.5 min |
+| tune | 0.3 min | 6.0 min | 0.3 min |
+| sens at -24 dBm (stretch) | 13.6 min | | |
 
-That run ended in CIWALL on 8 cores, and `make check` printed CIMIN core-minutes of CPU for
-its sign-off runs, so a 2-core machine would need about CITWO, within its two hours. CITEXT
+That run ended in 43 min 50 s on 8 cores, and `make check` printed 189.3 core-minutes of CPU for
+its sign-off runs, so a 2-core machine would need about 1 h 39 min, within its two hours. It
+misses the 30-minute aim, because the whole run at ss_cold (36 min) starts late and runs its
+full 20 us without WAKE. The CPU is under the 200 core-minute aim.
 
 ## Layout of the repository
 
