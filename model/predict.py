@@ -1,0 +1,184 @@
+#!/usr/bin/env python3
+"""Predictions of the fitted model beyond the reach of CI, from the model bench's runs."""
+
+import argparse
+import math
+import pathlib
+import sys
+from concurrent.futures import ProcessPoolExecutor
+
+from scipy import optimize
+
+import bench
+from harvester import Coil
+
+TARGET_V = 1.1             # the sensitivity row's level
+THRESHOLD_V = 1.0
+TOLERANCES = (-0.10, 0.0, 0.10)
+POWERS_DBM = [-30 + 2 * step for step in range(16)]
+CHARGE_DBM = (-24, -22, -20, -18, -16, -14, -12, -10)
+
+
+# SWEEPS
+
+def sensitivity(harvester, code, tolerance):
+    """Available power at which VSTORE settles at TARGET_V, in dBm."""
+    harvester.network.coil = Coil(tolerance=tolerance)
+    try:
+        return optimize.brentq(lambda pin: harvester.settle(pin, code)[0] - TARGET_V, -40, 0, xtol=0.02)
+    except ValueError:
+        return math.nan
+    finally:
+        harvester.network.coil = Coil()
+
+
+def corner_predictions(path):
+    harvester, record = bench.load(path)
+    code = int(record["figures"]["code_used"])
+    table = {tolerance: [sensitivity(harvester, c, tolerance) for c in range(16)] for tolerance in TOLERANCES}
+    power = [(pin, harvester.settle(pin, code)[0]) for pin in POWERS_DBM]
+    charge = [(pin, harvester.charge_time(pin, code, THRESHOLD_V)) for pin in CHARGE_DBM]
+    return record, code, table, power, charge
+
+
+# THRESHOLD SPREAD
+# From the trim bench's recorded runs: the untrimmed trip at the middle code and the trip after
+# the nearest-code trim at 27 C, over temperature and mismatch samples. The population figure
+# is the mean and three sigma of the samples; the trim cannot do better than half a step.
+
+def threshold_spread(path):
+    rows = []
+    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    header = lines[0].split(",")
+    for line in lines[1:]:
+        record = dict(zip(header, line.split(",")))
+        rows.append({key: (record[key] if key == "corner" else float(record[key]))
+                     for key in ("corner", "sample", "temp_c", "trimmed_v", "untrimmed_v")})
+    if not rows:
+        raise ValueError(f"{path}: no rows")
+    spread = []
+    for temp in sorted({row["temp_c"] for row in rows}):
+        group = [row for row in rows if row["temp_c"] == temp]
+        for key in ("untrimmed_v", "trimmed_v"):
+            values = [row[key] for row in group]
+            mean = sum(values) / len(values)
+            sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / max(len(values) - 1, 1))
+            spread.append((temp, key, len(values), mean, sigma, min(values), max(values)))
+    return spread
+
+
+# REPORT
+
+def dbm(value):
+    return "no" if math.isnan(value) else f"{value:.1f}"
+
+
+def write(results, runs, out, spread=None):
+    lines = [f"# Model predictions, made by `make model` (model/predict.py) from the model bench's runs in "
+             f"{runs}. Every figure is the model's, except the transistor VSTORE at the run's own power.", ""]
+    lines += ["## Fit and agreement", "",
+              "| Corner | Code | Transistors (V) | Model (V) | Error (%) | Charge time (us) |",
+              "|---|---|---|---|---|---|"]
+    for record, code, *_ in results:
+        figures = record["figures"]
+        lines.append(f"| {record['corner']} | {code} | {figures['vstore_tran_v']:.3f} | "
+                     f"{figures['vstore_model_v']:.3f} | {figures['vstore_err_pct']:.1f} | "
+                     f"{figures['t_charge_us']:.0f} |")
+
+    for record, code, table, _, _ in results:
+        lines += ["", f"## Sensitivity at {record['corner']}", "",
+                  f"Available power (dBm) for VSTORE of {TARGET_V} V at each tuning code, coil at "
+                  "-10%, nominal and +10%. The code search of the bench picks code "
+                  f"{code} with the nominal coil. 'no' means 1.1 V is not reached at 0 dBm.", "",
+                  "| Code | -10% | nominal | +10% |", "|---|---|---|---|"]
+        for c in range(16):
+            lines.append(f"| {c} | " + " | ".join(dbm(table[tolerance][c]) for tolerance in TOLERANCES) + " |")
+        best = [min(range(16), key=lambda c: (math.isnan(table[t][c]), table[t][c])) for t in TOLERANCES]
+        lines.append("")
+        lines.append("Best code: " + ", ".join(f"{c} ({dbm(table[t][c])} dBm) with the coil at {t:+.0%}"
+                                               for c, t in zip(best, TOLERANCES)) + ".")
+
+    lines += ["", "## Charge time from 0 V to 1.0 V", "",
+              "| Power (dBm) | " + " | ".join(record["corner"] for record, *_ in results) + " |",
+              "|---|" + "---|" * len(results)]
+    for index, pin in enumerate(CHARGE_DBM):
+        cells = []
+        for *_, charge in results:
+            value = charge[index][1]
+            cells.append("never" if math.isinf(value) else f"{value * 1e6:.0f} us")
+        lines.append(f"| {pin} | " + " | ".join(cells) + " |")
+    if spread is not None:
+        path, table = spread
+        lines += ["", "## Threshold spread", "",
+                  f"From the recorded trim runs in {path}: the trip at the middle code before trim and "
+                  "after the nearest-code trim at 27 C, mean and sample sigma over the mismatch samples "
+                  "at each temperature, and mean +- 3 sigma as the population's spread.", "",
+                  "| Temperature (C) | | Samples | Mean (V) | Sigma (mV) | Range (V) | Mean +- 3 sigma (V) |",
+                  "|---|---|---|---|---|---|---|"]
+        for temp, key, count, mean, sigma, low, high in table:
+            name = "before trim" if key == "untrimmed_v" else "after trim"
+            lines.append(f"| {temp:g} | {name} | {count} | {mean:.3f} | {sigma * 1e3:.1f} | "
+                         f"{low:.3f} to {high:.3f} | {mean - 3 * sigma:.3f} to {mean + 3 * sigma:.3f} |")
+    out.write_text("\n".join(lines) + "\n")
+
+
+def write_curves(results, points, runs, data):
+    with open(data / "power.csv", "w") as power:
+        power.write(f"# make model (model/predict.py) from the model bench's runs in {runs}: model curve at the "
+                    "code of each run, transistor points from the same runs (extracted dw_rect and dw_tune, "
+                    "other blocks schematic)\n")
+        power.write("corner,pin_dbm,vstore_v,source\n")
+        for record, _, _, curve, _ in results:
+            for pin, vstore in curve:
+                power.write(f"{record['corner']},{pin},{vstore:.4f},model\n")
+            for pin, vstore in sorted(points[record["corner"]]):
+                power.write(f"{record['corner']},{pin:g},{vstore:.4f},transistors\n")
+    with open(data / "load.csv", "w") as load:
+        load.write(f"# make model (model/predict.py): the model bench's load runs in {runs}, VSTORE held "
+                   "without tone, rectifier left out (schematic dw_det, dw_ls, dw_clamp; extracted dw_tune)\n")
+        load.write("corner,vstore_v,current_a,part\n")
+        for record, *_ in results:
+            for volts, amps in zip(record["load"]["voltage"], record["load"]["current"]):
+                if amps > 0:
+                    load.write(f"{record['corner']},{volts},{amps:.4g},detector and limiter\n")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Model predictions from saved model bench runs.")
+    parser.add_argument("runs", type=pathlib.Path, help="folder holding the runs' model.json files")
+    parser.add_argument("--out", type=pathlib.Path, required=True, help="markdown file of the predictions")
+    parser.add_argument("--data", type=pathlib.Path, help="folder for power.csv and load.csv")
+    parser.add_argument("--threshold", type=pathlib.Path, help="recorded threshold_temp.csv of the trim runs")
+    args = parser.parse_args()
+
+    paths = sorted(args.runs.rglob("model.json"))
+    if not paths:
+        print(f"model: no model.json under {args.runs}", file=sys.stderr)
+        return 1
+
+    # ONE FIT A CORNER
+    # Runs at other powers only add transistor points; the fit comes from the run at -20 dBm.
+    records = {path: bench.load(path)[1] for path in paths}
+    points = {}
+    chosen = {}
+    for path, record in records.items():
+        figures = record["figures"]
+        points.setdefault(record["corner"], []).append((figures["pin_dbm"], figures["vstore_tran_v"]))
+        if record["corner"] not in chosen or figures["pin_dbm"] == -20:
+            chosen[record["corner"]] = path
+    order = ["tt", "ss_cold", "ff_hot"]
+    corners = sorted(chosen, key=lambda corner: (order.index(corner) if corner in order else 9, corner))
+    with ProcessPoolExecutor(max_workers=min(3, len(corners))) as pool:
+        results = list(pool.map(corner_predictions, [chosen[corner] for corner in corners]))
+    spread = None
+    if args.threshold:
+        spread = (args.threshold, threshold_spread(args.threshold))
+    write(results, args.runs, args.out, spread)
+    if args.data:
+        write_curves(results, points, args.runs, args.data)
+    print(f"model: wrote {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -613,3 +613,23 @@ With it the whole run at ss_cold (`signoff sim signoff/didwake.toml whole --corn
 run (wake_ok 0), where the 10 um rectifier woke in 7.35 us. The transient start runs the tone
 for 10 us, and whether that leaves the detector off its operating point has not been looked at.
 Not fixed; function at ss_cold is listed in signoff/pending.
+
+## Model against transistors, first comparison
+
+The first run of the model bench at tt (`signoff sim signoff/didwake.toml model --corner tt`)
+read 17.2% for model_agreement: the model gave 1.138 V at -20 dBm, and the two transistor runs
+from 1.098 and 1.178 V both fell (-1.17 and -1.91 mV/us), which extrapolates to 0.971 V. Two
+more starts at 0.98 and 1.02 V still fell and put the level near 0.95 V. The transistor run's
+RFX amplitude was 219 mV against the model's 267 mV, and ngspice's own AC run of the same deck
+gave 267.5 mV at 915 MHz, so the model's network was right. In scratch copies of the run (1.1 us
+of tone, the fundamental of RFX over the last 91 periods) gear integration gave 217 mV at a 50 ps
+step, 250 mV at 20 ps and 263 mV at 10 ps, and the trapezoidal rule 246 mV at 50 ps and 261 mV at
+25 ps. Gear damps the high-Q input tank numerically, and so the loss grows with the step. The
+rectifier alone, driven with 0.22 V, showed 510 fF and 680 kohm, the small-signal figures, so it
+adds nothing. The model bench's transistor runs now use the trapezoidal rule at 25 ps, which
+costs about the same as gear at 50 ps. With it the transistors settle at 1.135 V (slopes +0.37
+and -0.47 mV/us from 1.101 and 1.178 V) against the model's 1.138 V, 0.3%.
+
+The sens, clamp and whole benches still run gear at a 50 ps step, so their RFX and VSTORE read
+low at a given power. The sensitivity figures are pessimistic by that much, and the strong-signal
+figures may be optimistic. This is listed in signoff/pending and is not fixed here.
