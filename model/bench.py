@@ -81,6 +81,9 @@ def settled_level(low, high):
         level = sum(window[2] for window in windows) / len(windows)
         points.append((level, (last[2] - first[2]) / span))
     (level_low, slope_low), (level_high, slope_high) = points
+    if level_low >= level_high:
+        raise BenchError(f"the run from below ({level_low:.4f} V) ends above the run from above "
+                         f"({level_high:.4f} V)")
     if slope_low <= slope_high:
         raise BenchError(f"the slope from below ({slope_low:.4g} V/s) does not exceed the slope "
                          f"from above ({slope_high:.4g} V/s)")
@@ -153,10 +156,14 @@ class Runs:
         rows = re.findall(r"^load\s+(\S+)\s+(\S+)\s+(\S+)\s*$", log, re.M)
         if len(rows) != len(LOAD_LEVELS.split()):
             raise BenchError(f"load: {len(rows)} levels measured, expected {len(LOAD_LEVELS.split())}")
-        return [float(level) for level, _, _ in rows], [-float(late) for _, _, late in rows]
+        levels = [float(level) for level, _, _ in rows]
+        early = [-float(value) for _, value, _ in rows]
+        late = [-float(value) for _, _, value in rows]
+        drift = max(abs(a - b) / max(abs(b), 1e-12) for a, b in zip(early, late))
+        return levels, late, drift
 
     def transistors(self, start, tag):
-        log = self.deck(f"tran_{tag}", "tran.sp", params={"vstart": f"{start:.4f}"})
+        log = self.deck(f"tran_{tag}", "tran.sp", params={"tone_start": f"{start:.4f}"})
         found = spice.values(log)
         if "code_used" not in found:
             raise BenchError(f"tran_{tag}: no code_used")
@@ -194,7 +201,7 @@ def build_model(folder, header, netlist, temp_c):
         voltage, current_a, current_b = diode.result()
         ac_values, raw = ac.result()
         y_codes = network.result()
-        load_voltage, load_current = load.result()
+        load_voltage, load_current, load_drift = load.result()
 
     law_a, worst_a = fit_diode(voltage, current_a, temp_c)
     law_b, worst_b = fit_diode(voltage, current_b, temp_c)
@@ -208,7 +215,7 @@ def build_model(folder, header, netlist, temp_c):
                           c_rect=ac_values["c_rect_ff"] * 1e-15, node_caps=node_caps)
     harvester = Harvester(rectifier, InputNetwork(y_codes, Coil()), LoadCurve(load_voltage, load_current))
     fits = {"law_a": law_a, "law_b": law_b, "fit_worst": max(worst_a, worst_b),
-            "g_rect_small_us": ac_values["g_rect_us"], "load": (load_voltage, load_current)}
+            "g_rect_small_us": ac_values["g_rect_us"], "load_drift": load_drift}
     return harvester, fits
 
 
@@ -283,6 +290,7 @@ def main():
         "diode_b_is_na": law_b.i_s * 1e9, "diode_b_n": law_b.n, "diode_b_m": law_b.m,
         "diode_fit_worst": fits["fit_worst"],
         "g_rect_small_us": fits["g_rect_small_us"],
+        "load_drift_pct": 100 * fits["load_drift"],
     }
     for name, value in lines.items():
         print(f"{name} = {value:.6g}")

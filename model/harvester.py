@@ -117,7 +117,7 @@ class Rectifier:
         else:
             raise ValueError(f"rectifier: no current holds {vout:.3f} V at VA {va:.3f} V")
         return optimize.brentq(lambda i: self.output_voltage(i, va) - vout, low, high,
-                               xtol=1e-20, rtol=1e-10)
+                               xtol=1e-20, rtol=1e-8)
 
     def input_conductance(self, current, va):
         """1/R_RECT: the RF power that the diodes take at their bias, as a conductance at RFX."""
@@ -268,6 +268,28 @@ class Harvester:
         vstore = optimize.brentq(lambda v: self.balance(v, pin_dbm, code)[0], low, low + step, xtol=1e-6)
         return vstore, self.balance(vstore, pin_dbm, code)[1]
 
+    def power_for(self, vstore, code):
+        """Available power in dBm at which VSTORE settles at vstore: the VA that carries the
+        load there, and the source that gives that VA with the rectifier's own loss."""
+        current = self.load(vstore)
+        rect = self.rectifier
+        low, high = 1e-3, 0.1
+        while rect.output_voltage(current, high) < vstore:
+            high *= 2
+            if high > 10:
+                raise ValueError(f"no RFX amplitude reaches {vstore} V")
+        va = optimize.brentq(lambda amplitude: rect.output_voltage(current, amplitude) - vstore,
+                             low, high, xtol=1e-7)
+        y_rect = rect.input_conductance(current, va) + 2j * math.pi * TONE_HZ * rect.c_rect
+        gain = self.network.rfx_amplitude(0.0, code, y_rect) / available_amplitude(0.0)
+        return 20 * math.log10(va / gain / available_amplitude(0.0))
+
+    def open_swing(self, pin_dbm, code):
+        """The largest diode swing with the chain unloaded, at the start of a charge."""
+        omega = 2 * math.pi * TONE_HZ
+        va = self.network.rfx_amplitude(pin_dbm, code, 1j * omega * self.rectifier.c_rect)
+        return max(self.rectifier.swings) * va
+
     def charge_time(self, pin_dbm, code, target, limit=1e-3):
         """Time from an empty chain to VSTORE = target, each diode passing its cycle average."""
         rect = self.rectifier
@@ -276,13 +298,22 @@ class Harvester:
         if len(caps) != count:
             raise ValueError("charge time: one node cap a diode is needed")
         omega = 2 * math.pi * TONE_HZ
-        va = [self.network.rfx_amplitude(pin_dbm, code, 1j * omega * rect.c_rect)]
+        va_open = self.network.rfx_amplitude(pin_dbm, code, 1j * omega * rect.c_rect)
+
+        def amplitude(bias):
+            va = va_open
+            for _ in range(20):
+                power = sum(law.mean_power(u, k * va) for law, k, u in zip(rect.laws, rect.swings, bias))
+                new = self.network.rfx_amplitude(pin_dbm, code, 2 * power / va ** 2 + 1j * omega * rect.c_rect)
+                if abs(new - va) < 1e-9:
+                    break
+                va = new
+            return new
 
         def rates(_, nodes):
             bias = np.concatenate(([0.0], nodes[:-1])) - nodes
-            power = sum(law.mean_power(u, k * va[0]) for law, k, u in zip(rect.laws, rect.swings, bias))
-            va[0] = self.network.rfx_amplitude(pin_dbm, code, 2 * power / va[0] ** 2 + 1j * omega * rect.c_rect)
-            flow = np.array([law.mean_current(u, k * va[0]) for law, k, u in zip(rect.laws, rect.swings, bias)])
+            va = amplitude(bias)
+            flow = np.array([law.mean_current(u, k * va) for law, k, u in zip(rect.laws, rect.swings, bias)])
             outflow = np.concatenate((flow[1:], [self.load(nodes[-1])]))
             return (flow - outflow) / caps
 
@@ -291,7 +322,8 @@ class Harvester:
         reached.terminal = True
         reached.direction = 1
 
-        result = integrate.solve_ivp(rates, (0, limit), np.zeros(count), method="BDF",
+        # The first diodes charge their nodes within a few ns, so the first step is set short.
+        result = integrate.solve_ivp(rates, (0, limit), np.zeros(count), method="BDF", first_step=1e-12,
                                      events=reached, rtol=1e-6, atol=1e-9)
         if result.t_events[0].size:
             return float(result.t_events[0][0])

@@ -7,9 +7,8 @@ import pathlib
 import sys
 from concurrent.futures import ProcessPoolExecutor
 
-from scipy import optimize
-
 import bench
+import production_trim
 from harvester import Coil
 
 TARGET_V = 1.1             # the sensitivity row's level
@@ -17,6 +16,8 @@ THRESHOLD_V = 1.0
 TOLERANCES = (-0.10, 0.0, 0.10)
 POWERS_DBM = [-30 + 2 * step for step in range(16)]
 CHARGE_DBM = (-24, -22, -20, -18, -16, -14, -12, -10)
+TRIM_TONE_DBM = -18
+LAW_SWING_V = 0.35          # the diode law is fitted to a sweep of +-0.35 V
 
 
 # SWEEPS
@@ -25,7 +26,7 @@ def sensitivity(harvester, code, tolerance):
     """Available power at which VSTORE settles at TARGET_V, in dBm."""
     harvester.network.coil = Coil(tolerance=tolerance)
     try:
-        return optimize.brentq(lambda pin: harvester.settle(pin, code)[0] - TARGET_V, -40, 0, xtol=0.02)
+        return harvester.power_for(TARGET_V, code)
     except ValueError:
         return math.nan
     finally:
@@ -36,9 +37,40 @@ def corner_predictions(path):
     harvester, record = bench.load(path)
     code = int(record["figures"]["code_used"])
     table = {tolerance: [sensitivity(harvester, c, tolerance) for c in range(16)] for tolerance in TOLERANCES}
-    power = [(pin, harvester.settle(pin, code)[0]) for pin in POWERS_DBM]
-    charge = [(pin, harvester.charge_time(pin, code, THRESHOLD_V)) for pin in CHARGE_DBM]
+    power = []
+    for pin in POWERS_DBM:
+        vstore, va = harvester.settle(pin, code)
+        if max(harvester.rectifier.swings) * va <= LAW_SWING_V:
+            power.append((pin, vstore))
+    charge = [(pin, harvester.charge_time(pin, code, THRESHOLD_V)
+               if harvester.open_swing(pin, code) <= LAW_SWING_V else None) for pin in CHARGE_DBM]
     return record, code, table, power, charge
+
+
+# PRODUCTION TRIM ON THE MODEL
+# The settled VSTORE of each tuning code comes from the model; the trip at the middle code and
+# the thresholds of the trim codes come from the recorded trim runs, since the model has no
+# detector.
+
+def read_trim_codes(path):
+    codes = {}
+    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    header = lines[0].split(",")
+    for line in lines[1:]:
+        record = dict(zip(header, line.split(",")))
+        codes.setdefault(record["corner"], {})[int(record["code"])] = float(record["vth_v"])
+    return codes
+
+
+def model_trim(path, thresholds, tone_dbm):
+    harvester, record = bench.load(path)
+    vth = [thresholds[code] for code in range(production_trim.TRIM_CODES)]
+    vstore = [harvester.settle(tone_dbm, code)[0] for code in range(production_trim.TUNE_CODES)]
+    measurement = production_trim.Measurement(tone_dbm, vth[4], vstore, vth)
+    try:
+        return record["corner"], vstore, production_trim.production_trim(measurement), None
+    except production_trim.TrimError as error:
+        return record["corner"], vstore, None, str(error)
 
 
 # THRESHOLD SPREAD
@@ -57,13 +89,18 @@ def threshold_spread(path):
     if not rows:
         raise ValueError(f"{path}: no rows")
     spread = []
-    for temp in sorted({row["temp_c"] for row in rows}):
-        group = [row for row in rows if row["temp_c"] == temp]
-        for key in ("untrimmed_v", "trimmed_v"):
-            values = [row[key] for row in group]
-            mean = sum(values) / len(values)
-            sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / max(len(values) - 1, 1))
-            spread.append((temp, key, len(values), mean, sigma, min(values), max(values)))
+    for corner in sorted({row["corner"] for row in rows}):
+        for temp in sorted({row["temp_c"] for row in rows if row["corner"] == corner}):
+            group = [row for row in rows if row["corner"] == corner and row["temp_c"] == temp]
+            if len(group) < 3:
+                continue
+            for key in ("untrimmed_v", "trimmed_v"):
+                values = [row[key] for row in group]
+                mean = sum(values) / len(values)
+                sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+                spread.append((corner, temp, key, len(values), mean, sigma, min(values), max(values)))
+    if not spread:
+        raise ValueError(f"{path}: no corner with three or more samples at one temperature")
     return spread
 
 
@@ -73,7 +110,7 @@ def dbm(value):
     return "no" if math.isnan(value) else f"{value:.1f}"
 
 
-def write(results, runs, out, spread=None):
+def write(results, runs, out, spread=None, trims=None):
     lines = [f"# Model predictions, made by `make model` (model/predict.py) from the model bench's runs in "
              f"{runs}. Every figure is the model's, except the transistor VSTORE at the run's own power.", ""]
     lines += ["## Fit and agreement", "",
@@ -99,25 +136,50 @@ def write(results, runs, out, spread=None):
                                                for c, t in zip(best, TOLERANCES)) + ".")
 
     lines += ["", "## Charge time from 0 V to 1.0 V", "",
+              "At the code of each run. 'outside the law' marks a power whose unloaded diode swing at "
+              f"the start passes {LAW_SWING_V} V, beyond the sweep that the diode law is fitted to, and "
+              "'never' one whose settled level stays below 1.0 V.", "",
               "| Power (dBm) | " + " | ".join(record["corner"] for record, *_ in results) + " |",
               "|---|" + "---|" * len(results)]
     for index, pin in enumerate(CHARGE_DBM):
         cells = []
         for *_, charge in results:
             value = charge[index][1]
-            cells.append("never" if math.isinf(value) else f"{value * 1e6:.0f} us")
+            if value is None:
+                cells.append("outside the law")
+            else:
+                cells.append("never" if math.isinf(value) else f"{value * 1e6:.1f} us")
         lines.append(f"| {pin} | " + " | ".join(cells) + " |")
+    if trims:
+        codes_path, rows = trims
+        lines += ["", "## Production trim on the model", "",
+                  f"At {TRIM_TONE_DBM} dBm with the threshold at the middle code, model/production_trim.py "
+                  "on the model's settled VSTORE of each tuning code, with the trip and the trim codes' "
+                  f"thresholds at 27 C from {codes_path}.", "",
+                  "| Corner | Codes that trip | Tuning code kept | Trim code | Threshold (V) |",
+                  "|---|---|---|---|---|"]
+        for corner, vstore, result, error in rows:
+            if result is None:
+                lines.append(f"| {corner} | none | {error} | | |")
+            else:
+                lines.append(f"| {corner} | {result.first_code} to {result.last_code} | {result.tune_code} | "
+                             f"{result.trim_code} | {result.vth_trimmed_v:.3f} |")
+        lines += ["", "Settled VSTORE (V) of each tuning code at the trim tone:", "",
+                  "| Code | " + " | ".join(corner for corner, *_ in rows) + " |",
+                  "|---|" + "---|" * len(rows)]
+        for code in range(production_trim.TUNE_CODES):
+            lines.append(f"| {code} | " + " | ".join(f"{vstore[code]:.3f}" for _, vstore, _, _ in rows) + " |")
     if spread is not None:
         path, table = spread
         lines += ["", "## Threshold spread", "",
                   f"From the recorded trim runs in {path}: the trip at the middle code before trim and "
                   "after the nearest-code trim at 27 C, mean and sample sigma over the mismatch samples "
                   "at each temperature, and mean +- 3 sigma as the population's spread.", "",
-                  "| Temperature (C) | | Samples | Mean (V) | Sigma (mV) | Range (V) | Mean +- 3 sigma (V) |",
-                  "|---|---|---|---|---|---|---|"]
-        for temp, key, count, mean, sigma, low, high in table:
+                  "| Corner | Temperature (C) | | Samples | Mean (V) | Sigma (mV) | Range (V) | Mean +- 3 sigma (V) |",
+                  "|---|---|---|---|---|---|---|---|"]
+        for corner, temp, key, count, mean, sigma, low, high in table:
             name = "before trim" if key == "untrimmed_v" else "after trim"
-            lines.append(f"| {temp:g} | {name} | {count} | {mean:.3f} | {sigma * 1e3:.1f} | "
+            lines.append(f"| {corner} | {temp:g} | {name} | {count} | {mean:.3f} | {sigma * 1e3:.1f} | "
                          f"{low:.3f} to {high:.3f} | {mean - 3 * sigma:.3f} to {mean + 3 * sigma:.3f} |")
     out.write_text("\n".join(lines) + "\n")
 
@@ -149,6 +211,7 @@ def main():
     parser.add_argument("--out", type=pathlib.Path, required=True, help="markdown file of the predictions")
     parser.add_argument("--data", type=pathlib.Path, help="folder for power.csv and load.csv")
     parser.add_argument("--threshold", type=pathlib.Path, help="recorded threshold_temp.csv of the trim runs")
+    parser.add_argument("--trim-codes", type=pathlib.Path, help="recorded trim_codes.csv of the trim runs")
     args = parser.parse_args()
 
     paths = sorted(args.runs.rglob("model.json"))
@@ -173,7 +236,16 @@ def main():
     spread = None
     if args.threshold:
         spread = (args.threshold, threshold_spread(args.threshold))
-    write(results, args.runs, args.out, spread)
+    trims = None
+    if args.trim_codes:
+        thresholds = read_trim_codes(args.trim_codes)
+        missing = [corner for corner in corners if corner not in thresholds]
+        if missing:
+            print(f"model: {args.trim_codes} has no thresholds at {', '.join(missing)}", file=sys.stderr)
+            return 1
+        trims = (args.trim_codes, [model_trim(chosen[corner], thresholds[corner], TRIM_TONE_DBM)
+                                   for corner in corners])
+    write(results, args.runs, args.out, spread, trims)
     if args.data:
         write_curves(results, points, args.runs, args.data)
     print(f"model: wrote {args.out}")

@@ -1,6 +1,8 @@
 * INPUT NETWORK AT THE TONE, RECTIFIER LEFT OUT
 * Two-port between RFIN and RFX at every tuning code, with the detector, clamp and
-* wire loads biased as in operation and VSTORE held.
+* wire loads biased as in operation and VSTORE held. With the rectifier left out the
+* operating point converges by Newton at 0 C too, and the code search's transient start
+* left the cold runs without values, so it is not used here.
 Xdut RFIN RFX VSTORE WAKE PD TUNE3 TUNE2 TUNE1 TUNE0 TRIM2 TRIM1 TRIM0 vdd 0 didwake_norect
 Vport1 RFIN 0 dc 0 ac 1
 Vport2 RFX 0 dc 0 ac 0
@@ -22,11 +24,6 @@ while code < 16
   alterparam tune1 = $&b1
   alterparam tune0 = $&b0
   reset
-  * At 0 C the bank's pA gate drive needs the slow transient operating point.
-  if $temp < 10
-    option maxord=1
-    optran 0 0 0 1m 2 0
-  end
   alter Vport1 ac = 1
   alter Vport2 ac = 0
   ac lin 1 915e6 915e6

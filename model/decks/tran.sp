@@ -1,13 +1,15 @@
 * WHOLE MACRO ON THE TONE FROM ONE START
 * The sensitivity bench's fixture, code search and start distribution, with the tone on
-* from VSTORE at {vstart}. The model bench runs it from two starts and reads the slopes.
+* from VSTORE at {tone_start}. The model bench runs it from two starts and reads the slopes.
 .include ip/didwake.spice
 .include benches/fixture.spice
 
 .param ftone=915e6
 .param rfon=0
 .param amp={rfon*sqrt(8*50*1e-3*pow(10, pin_dbm/10))}
+.param vstart=1.1
 .param vstage={vstart}
+.csparam tone_start={tone_start}
 .param tune3=0 tune2=0 tune1=0 tune0=0
 
 * RF SOURCE
@@ -19,7 +21,9 @@ Xfix src RFIN RFX 0 dw_fixture
 Xdut RFIN RFX VSTORE WAKE PD TUNE3 TUNE2 TUNE1 TUNE0 TRIM2 TRIM1 TRIM0 vdd 0 didwake
 
 * START
-* VSTORE held for the code search, opened for the tone
+* The code search runs with VSTORE held at 1.1 V and the stage levels set to match, as in the
+* sensitivity bench, because at 0 C its operating point fails lower down. The tone then starts
+* from {tone_start} with the hold let go.
 .param rhold=1
 Vhold hold 0 {vstart}
 Rhold hold VSTORE {rhold}
@@ -32,6 +36,8 @@ Rhold hold VSTORE {rhold}
 set num_threads=1
 alterparam rhold = 1e15
 alterparam rfon = 1
+alterparam vstart = $&tone_start
+alterparam vstage = $&tone_start
 reset
 * The cold code search leaves a 2 s transient start in 1 ms steps, which reset keeps and
 * which cannot follow the tone, so stepping and a short start are set back.

@@ -96,6 +96,14 @@ def case_slope_reader_refuses_swapped_runs():
     return False, f"read {level:.4f} V from runs given in the wrong order"
 
 
+def case_slope_reader_refuses_crossed_runs():
+    try:
+        level, _ = bench.settled_level(windows(1.31, 5.8e3), windows(1.30, 4.8e3))
+    except bench.BenchError as error:
+        return True, str(error)
+    return False, f"read {level:.4f} V from a run from below that ends above the run from above"
+
+
 def case_window_lines():
     log = "code_used = 6\nwindow 2.5e-6 3.25e-6 1.0712\nwindow 3.25e-6 4e-6 1.0709\n"
     found = bench.read_windows(log)
@@ -164,6 +172,16 @@ def case_limiter_active_and_inactive():
         return False, f"-20 dBm: {loud_free:.4f} V without and {loud_clamped:.4f} V with the limiter"
     return True, (f"-28 dBm {quiet_clamped:.3f} V either way, -20 dBm {loud_free:.3f} V free and "
                   f"{loud_clamped:.3f} V on the knee")
+
+
+def case_power_for_inverts_settle():
+    volts = [0.2, 0.6, 1.0, 1.2]
+    harvester = synthetic_harvester(LoadCurve(volts, [3e-11, 5e-10, 4.5e-9, 9.4e-9]))
+    pin = harvester.power_for(1.1, 6)
+    vstore, _ = harvester.settle(pin, 6)
+    if abs(vstore - 1.1) > 1e-4:
+        return False, f"{pin:.2f} dBm settles at {vstore:.5f} V, not 1.1 V"
+    return True, f"1.1 V needs {pin:.2f} dBm, and {pin:.2f} dBm settles at {vstore:.5f} V"
 
 
 def case_charge_time_grows_with_cap():
