@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 RUNS := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: all netlists update-netlists layout pictures test sim check crossings clean
+.PHONY: all netlists update-netlists layout pictures plots datasheet-data test sim model trim-transistors check crossings clean
 
 all: netlists layout
 
@@ -46,18 +46,62 @@ pictures: $(LAYOUTS)
 	    -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp || exit 1; \
 	done
 
+# DATASHEET PLOTS
+# Drawn from the recorded runs in doc/data into doc/plot_*.png, which are committed.
+plots:
+	$(PYTHON) doc/plots.py
+
+# DATASHEET DATA
+# Outside CI, about half an hour on two cores. The tune and trim benches run through signoff,
+# and their figures go to doc/data with the commands and commit. The runs stay in build/datasheet.
+datasheet-data: netlists layout
+	$(PYTHON) doc/record.py --runs build/datasheet -j 2
+
 # OWN MEASUREMENT TESTS
 # The rule scripts need the klayout module, which $(PYTHON_EXE) has on this machine.
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 test:
 	$(PYTHON) tests/cases/trim_search.py
+	$(PYTHON) tests/cases/production_trim_test.py
+	$(PYTHON) tests/cases/model_test.py
+	$(PYTHON) tests/cases/settle_test.py
 	$(KLAYOUT_PYTHON) tests/rules/make_layouts.py build/rules
 	$(KLAYOUT_PYTHON) tests/rules/test_rules.py build/rules
 
 # WHOLE CIRCUIT AT TYPICAL
 sim: netlists layout
 	signoff sim signoff/didwake.toml whole --corner tt
+
+# MODEL PREDICTIONS
+# Outside CI: the model bench at each corner, at -20 dBm for the fit and at two more powers
+# for transistor points, then model/predict.py, which lists the runs that failed. A run takes
+# 7 minutes at tt and about 20 at ss_cold on one core; `make -j3 model` runs the corners side
+# by side, one run each at a time.
+MODEL_OUT ?= build/model
+MODEL_CORNERS := tt ss_cold ff_hot
+MODEL_POWERS := -22,-20,-18
+
+model: $(foreach corner,$(MODEL_CORNERS),$(MODEL_OUT)/$(corner).done)
+	$(PYTHON) model/predict.py $(MODEL_OUT) --out doc/data/model_predictions.md --data doc/data \
+	  --threshold doc/data/threshold_temp.csv --trim-codes doc/data/trim_codes.csv
+
+$(MODEL_OUT)/%.done: | netlists layout
+	@mkdir -p $(MODEL_OUT)
+	rm -rf $(MODEL_OUT)/$*
+	-signoff sim signoff/didwake.toml model --corner $* --at pin_dbm=$(MODEL_POWERS) -j 1 \
+	  --out $(MODEL_OUT)/$* > $(MODEL_OUT)/$*.log 2>&1
+	cat $(MODEL_OUT)/$*.log
+	touch $@
+
+# PRODUCTION TRIM ON TRANSISTORS
+# Outside CI, 89 minutes on two cores at tt. The trim bench gives the thresholds, trim_tune of
+# trim/didwake.toml the settled VSTORE at each tuning code, two runs at a time, and
+# model/production_trim.py picks the codes. The record is written on failure too.
+TRIM_OUT ?= build/trim
+
+trim-transistors: netlists layout
+	$(PYTHON) model/trim_transistors.py --corner tt --out $(TRIM_OUT) --record doc/data/trim_tt.txt
 
 # CROSSING CORNERS
 # Outside CI, once per design change: `make -k -j4 crossings`. Each run's output is kept in

@@ -55,7 +55,11 @@ column names the bench or run of this project that covers the finding today.
      - serious
      - The model solves VSTORE where the loaded rectifier meets the detector and limiter load
        curves from block simulations of the same run.
-     - Not covered yet: the model and its bench are not built (listed in signoff/pending).
+     - model_agreement at tt, on the model bench, which reads the load curves of the detector and
+       limiter from its own block runs (0.3% at tt, `signoff sim signoff/didwake.toml model
+       --corner tt` on 0b6c0dc). The model's own test limiter_active_and_inactive
+       (tests/cases/model_test.py) settles a chain with and without a limiter knee at -28 and
+       -20 dBm.
    * - F6
      - The sensitivity budget used the unloaded law. With about 9 nA of load and a zero-bias
        diode current of 1.7 nA, 1.1 V needs an RFX amplitude of 160 to 190 mV, leaving about

@@ -19,6 +19,7 @@ STAGES = 16
 THRESHOLD_V = 1.0
 AC_LEVEL_V = 1.0           # VSTORE of the rectifier's and the network's small-signal runs
 START_OFFSET_V = 0.04      # the transistor starts bracket the model's level by this much
+START_DRIFT_V = 0.1        # farthest that a transistor run may move from its start
 LOAD_LEVELS = "0.2 0.4 0.6 0.8 0.9 0.95 1.0 1.05 1.1 1.15 1.2 1.25 1.3 1.35 1.4 1.45 1.5"
 
 
@@ -64,14 +65,16 @@ def rectifier_sizes(netlist):
 
 # TRANSISTOR SLOPES
 
-def settled_level(low, high):
+def settled_level(low, high, starts=None):
     """VSTORE where the slope crosses zero, between two runs from below and above.
 
     Each run is a list of (start, end, average) windows; its level is the mean of the
-    windows and its slope the change between the first and the last.
+    windows and its slope the change between the first and the last. With the runs' start
+    levels given, a run that has left its start by more than START_DRIFT_V is refused: the
+    chain's time constant is tens of us and more, so such a run lost its start.
     """
     points = []
-    for windows in (low, high):
+    for index, windows in enumerate((low, high)):
         if len(windows) < 2:
             raise BenchError("a transistor run needs two averaging windows")
         first, last = windows[0], windows[-1]
@@ -79,6 +82,8 @@ def settled_level(low, high):
         if span <= 0:
             raise BenchError("averaging windows out of order")
         level = sum(window[2] for window in windows) / len(windows)
+        if starts is not None and abs(level - starts[index]) > START_DRIFT_V:
+            raise BenchError(f"the run from {starts[index]:.4f} V reads {level:.4f} V, so it lost its start")
         points.append((level, (last[2] - first[2]) / span))
     (level_low, slope_low), (level_high, slope_high) = points
     if level_low >= level_high:
@@ -255,6 +260,25 @@ def main():
         harvester, fits = build_model(folder, header, netlist, temp_c)
         code = harvester.network.nearest_code(harvester.rectifier.c_rect)
         model = figures(harvester, pin_dbm, code)
+    except (spice.SimulationError, BenchError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    law_a, law_b = fits["law_a"], fits["law_b"]
+    lines = {
+        "pin_dbm": pin_dbm,
+        "code_model": code,
+        **model,
+        "diode_a_is_na": law_a.i_s * 1e9, "diode_a_n": law_a.n, "diode_a_m": law_a.m,
+        "diode_b_is_na": law_b.i_s * 1e9, "diode_b_n": law_b.n, "diode_b_m": law_b.m,
+        "diode_fit_worst": fits["fit_worst"],
+        "g_rect_small_us": fits["g_rect_small_us"],
+        "load_drift_pct": 100 * fits["load_drift"],
+    }
+    # The fit is kept for `make model` even where the transistor runs then fail.
+    save(folder / "model.json", harvester, lines)
+
+    # TRANSISTORS
+    try:
         starts = (model["vstore_model_v"] - START_OFFSET_V, model["vstore_model_v"] + START_OFFSET_V)
         with ThreadPoolExecutor(max_workers=2) as pool:
             low = pool.submit(Runs(folder, header, netlist).transistors, starts[0], "low")
@@ -262,7 +286,7 @@ def main():
             (code_low, windows_low), (code_high, windows_high) = low.result(), high.result()
         if code_low != code_high:
             raise BenchError(f"the two transistor runs chose codes {code_low} and {code_high}")
-        vstore_tran, points = settled_level(windows_low, windows_high)
+        vstore_tran, points = settled_level(windows_low, windows_high, starts)
         if code_low != code:
             model = figures(harvester, pin_dbm, code_low)
         t_charge = harvester.charge_time(pin_dbm, code_low, THRESHOLD_V)
@@ -270,15 +294,9 @@ def main():
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    print(f"model: every figure below is the model's, fitted at corner {os.environ.get('SIGNOFF_CORNER', '?')} "
-          f"from the block runs in {folder}, except vstore_tran_v and the tran_ levels, which are "
-          f"the whole macro on transistors")
-    law_a, law_b = fits["law_a"], fits["law_b"]
-    lines = {
-        "pin_dbm": pin_dbm,
-        "code_model": code,
+    lines.update(model)
+    lines.update({
         "code_used": code_low,
-        **model,
         "vstore_tran_v": vstore_tran,
         "tran_level_low_v": points[0][0],
         "tran_slope_low_mv_us": points[0][1] * 1e-3,
@@ -286,15 +304,13 @@ def main():
         "tran_slope_high_mv_us": points[1][1] * 1e-3,
         "vstore_err_pct": 100 * abs(model["vstore_model_v"] - vstore_tran) / vstore_tran,
         "t_charge_us": t_charge * 1e6,
-        "diode_a_is_na": law_a.i_s * 1e9, "diode_a_n": law_a.n, "diode_a_m": law_a.m,
-        "diode_b_is_na": law_b.i_s * 1e9, "diode_b_n": law_b.n, "diode_b_m": law_b.m,
-        "diode_fit_worst": fits["fit_worst"],
-        "g_rect_small_us": fits["g_rect_small_us"],
-        "load_drift_pct": 100 * fits["load_drift"],
-    }
+    })
+    print(f"model: every figure below is the model's, fitted at corner {os.environ.get('SIGNOFF_CORNER', '?')} "
+          f"from the block runs in {folder}, except vstore_tran_v and the tran_ levels, which are "
+          f"the whole macro on transistors")
     for name, value in lines.items():
         print(f"{name} = {value:.6g}")
-    save(folder / "model.json", harvester, {name: float(value) for name, value in lines.items()})
+    save(folder / "model.json", harvester, lines)
     return 0
 
 
@@ -313,7 +329,7 @@ def save(path, harvester, printed):
         "y_codes": {str(code): [[pair(y) for y in row] for row in matrix]
                     for code, matrix in harvester.network.y_codes.items()},
         "load": {"voltage": list(harvester.load.voltage), "current": list(harvester.load.current)},
-        "figures": printed,
+        "figures": {name: float(value) for name, value in printed.items()},
     }
     path.write_text(json.dumps(record, indent=1) + "\n")
 

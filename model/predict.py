@@ -35,7 +35,7 @@ def sensitivity(harvester, code, tolerance):
 
 def corner_predictions(path):
     harvester, record = bench.load(path)
-    code = int(record["figures"]["code_used"])
+    code = int(record["figures"].get("code_used", record["figures"]["code_model"]))
     table = {tolerance: [sensitivity(harvester, c, tolerance) for c in range(16)] for tolerance in TOLERANCES}
     power = []
     for pin in POWERS_DBM:
@@ -110,7 +110,7 @@ def dbm(value):
     return "no" if math.isnan(value) else f"{value:.1f}"
 
 
-def write(results, runs, out, spread=None, trims=None):
+def write(results, runs, out, spread=None, trims=None, failed=()):
     lines = [f"# Model predictions, made by `make model` (model/predict.py) from the model bench's runs in "
              f"{runs}. Every figure is the model's, except the transistor VSTORE at the run's own power.", ""]
     lines += ["## Fit and agreement", "",
@@ -118,9 +118,17 @@ def write(results, runs, out, spread=None, trims=None):
               "|---|---|---|---|---|---|"]
     for record, code, *_ in results:
         figures = record["figures"]
-        lines.append(f"| {record['corner']} | {code} | {figures['vstore_tran_v']:.3f} | "
-                     f"{figures['vstore_model_v']:.3f} | {figures['vstore_err_pct']:.1f} | "
-                     f"{figures['t_charge_us']:.0f} |")
+        if "vstore_tran_v" in figures:
+            lines.append(f"| {record['corner']} | {code} | {figures['vstore_tran_v']:.3f} | "
+                         f"{figures['vstore_model_v']:.3f} | {figures['vstore_err_pct']:.1f} | "
+                         f"{figures['t_charge_us']:.0f} |")
+        else:
+            lines.append(f"| {record['corner']} | {code} | no figure (runs below) | "
+                         f"{figures['vstore_model_v']:.3f} | | |")
+
+    if failed:
+        lines += ["", "Runs that gave no figure:", ""]
+        lines += [f"- {name}: {reason}" for name, reason in failed]
 
     for record, code, table, _, _ in results:
         lines += ["", f"## Sensitivity at {record['corner']}", "",
@@ -193,7 +201,7 @@ def write_curves(results, points, runs, data):
         for record, _, _, curve, _ in results:
             for pin, vstore in curve:
                 power.write(f"{record['corner']},{pin},{vstore:.4f},model\n")
-            for pin, vstore in sorted(points[record["corner"]]):
+            for pin, vstore in sorted(points.get(record["corner"], [])):
                 power.write(f"{record['corner']},{pin:g},{vstore:.4f},transistors\n")
     with open(data / "load.csv", "w") as load:
         load.write(f"# make model (model/predict.py): the model bench's load runs in {runs}, VSTORE held "
@@ -218,6 +226,12 @@ def main():
     if not paths:
         print(f"model: no model.json under {args.runs}", file=sys.stderr)
         return 1
+    failed = []
+    for log in sorted(args.runs.rglob("command.log")):
+        saved = log.parent / "model.json"
+        if not saved.exists() or "vstore_tran_v" not in bench.load(saved)[1]["figures"]:
+            lines = [line for line in log.read_text().splitlines() if line.strip()]
+            failed.append((log.parent.name, lines[-1] if lines else "no output"))
 
     # ONE FIT A CORNER
     # Runs at other powers only add transistor points; the fit comes from the run at -20 dBm.
@@ -226,11 +240,16 @@ def main():
     chosen = {}
     for path, record in records.items():
         figures = record["figures"]
-        points.setdefault(record["corner"], []).append((figures["pin_dbm"], figures["vstore_tran_v"]))
+        if "vstore_tran_v" in figures:
+            points.setdefault(record["corner"], []).append((figures["pin_dbm"], figures["vstore_tran_v"]))
         if record["corner"] not in chosen or figures["pin_dbm"] == -20:
             chosen[record["corner"]] = path
     order = ["tt", "ss_cold", "ff_hot"]
     corners = sorted(chosen, key=lambda corner: (order.index(corner) if corner in order else 9, corner))
+    missing = [corner for corner in corners if records[chosen[corner]]["figures"]["pin_dbm"] != -20]
+    if missing:
+        print(f"model: no run at -20 dBm for {', '.join(missing)}", file=sys.stderr)
+        return 1
     with ProcessPoolExecutor(max_workers=min(3, len(corners))) as pool:
         results = list(pool.map(corner_predictions, [chosen[corner] for corner in corners]))
     spread = None
@@ -245,7 +264,7 @@ def main():
             return 1
         trims = (args.trim_codes, [model_trim(chosen[corner], thresholds[corner], TRIM_TONE_DBM)
                                    for corner in corners])
-    write(results, args.runs, args.out, spread, trims)
+    write(results, args.runs, args.out, spread, trims, failed)
     if args.data:
         write_curves(results, points, args.runs, args.data)
     print(f"model: wrote {args.out}")

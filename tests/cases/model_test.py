@@ -104,6 +104,14 @@ def case_slope_reader_refuses_crossed_runs():
     return False, f"read {level:.4f} V from a run from below that ends above the run from above"
 
 
+def case_slope_reader_refuses_lost_start():
+    try:
+        level, _ = bench.settled_level(windows(0.0015, 4.7), windows(0.0020, 4.7 - 1e-3), (0.62, 0.70))
+    except bench.BenchError as error:
+        return True, str(error)
+    return False, f"read {level:.4f} V from runs that fell to 0 V from 0.62 and 0.70 V"
+
+
 def case_window_lines():
     log = "code_used = 6\nwindow 2.5e-6 3.25e-6 1.0712\nwindow 3.25e-6 4e-6 1.0709\n"
     found = bench.read_windows(log)
