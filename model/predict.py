@@ -4,6 +4,7 @@
 import argparse
 import math
 import pathlib
+import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor
 
@@ -18,6 +19,18 @@ POWERS_DBM = [-30 + 2 * step for step in range(16)]
 CHARGE_DBM = (-24, -22, -20, -18, -16, -14, -12, -10)
 TRIM_TONE_DBM = -18
 LAW_SWING_V = 0.35          # the diode law is fitted to a sweep of +-0.35 V
+
+
+def revision():
+    """The commit of the runs' sources, as recorded beside them."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                              check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "model", "benches", "ip", "layout", "signoff"],
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "an unknown commit"
+    return f"the work tree of {head}" + (" with changes" if dirty else "")
 
 
 # SWEEPS
@@ -112,7 +125,8 @@ def dbm(value):
 
 def write(results, runs, out, spread=None, trims=None, failed=()):
     lines = [f"# Model predictions, made by `make model` (model/predict.py) from the model bench's runs in "
-             f"{runs}. Every figure is the model's, except the transistor VSTORE at the run's own power.", ""]
+             f"{runs} on {revision()}. Every figure is the model's, except the transistor VSTORE at the "
+             "run's own power.", ""]
     lines += ["## Fit and agreement", "",
               "| Corner | Code | Transistors (V) | Model (V) | Error (%) | Charge time (us) |",
               "|---|---|---|---|---|---|"]
@@ -194,7 +208,8 @@ def write(results, runs, out, spread=None, trims=None, failed=()):
 
 def write_curves(results, points, runs, data):
     with open(data / "power.csv", "w") as power:
-        power.write(f"# make model (model/predict.py) from the model bench's runs in {runs}: model curve at the "
+        power.write(f"# make model (model/predict.py) from the model bench's runs in {runs} on {revision()}: "
+                    "model curve at the "
                     "code of each run, transistor points from the same runs (extracted dw_rect and dw_tune, "
                     "other blocks schematic)\n")
         power.write("corner,pin_dbm,vstore_v,source\n")
@@ -204,7 +219,8 @@ def write_curves(results, points, runs, data):
             for pin, vstore in sorted(points.get(record["corner"], [])):
                 power.write(f"{record['corner']},{pin:g},{vstore:.4f},transistors\n")
     with open(data / "load.csv", "w") as load:
-        load.write(f"# make model (model/predict.py): the model bench's load runs in {runs}, VSTORE held "
+        load.write(f"# make model (model/predict.py): the model bench's load runs in {runs} on {revision()}, "
+                   "VSTORE held "
                    "without tone, rectifier left out (schematic dw_det, dw_ls, dw_clamp; extracted dw_tune)\n")
         load.write("corner,vstore_v,current_a,part\n")
         for record, *_ in results:
