@@ -56,8 +56,8 @@ column names the bench or run of this project that covers the finding today.
      - The model solves VSTORE where the loaded rectifier meets the detector and limiter load
        curves from block simulations of the same run.
      - model_agreement at tt, on the model bench, which reads the load curves of the detector and
-       limiter from its own block runs (0.3% at tt, `signoff sim signoff/didwake.toml model
-       --corner tt` on 0b6c0dc). The model's own test limiter_active_and_inactive
+       limiter from its own block runs (0.3% at tt in the clean-clone CI run of 10a4c5d). The
+       model's own test limiter_active_and_inactive
        (tests/cases/model_test.py) settles a chain with and without a limiter knee at -28 and
        -20 dBm.
    * - F6

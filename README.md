@@ -17,12 +17,14 @@ Q 40) lift the 50 ohm port to the coil's loss resistance, which the rectifier's 
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit bdb1474 (`.ci/run` with an empty
-HOME), which ended SIGNOFF OPEN for didwake and dw_rect and SIGNOFF PASS for dw_tune. Sensitivity
-and the resonances run on dw_rect and dw_tune as drawn and extracted (capacitance only) with the
-other blocks on the schematic, and so does every other bench of the macro, since signoff
-assembles the drawn cells wherever a layout exists. None of the figures comes from the model,
-which is not built. Every missed figure is listed in signoff/pending with its reason.
+The figures below come from the clean-clone CI run of commit 10a4c5d (`.ci/run` with an empty
+HOME), which ended SIGNOFF OPEN for didwake and dw_rect and SIGNOFF PASS for dw_tune. Its circuits
+are those of bdb1474, and every figure that the two runs share is the same. Sensitivity and the
+resonances run on dw_rect and dw_tune as drawn and extracted (capacitance only) with the other
+blocks on the schematic, and so does every other bench of the macro, since signoff assembles the
+drawn cells wherever a layout exists. The model's two rows come from the model bench, which
+compares the model with the whole macro on transistors. Every missed figure is listed in
+signoff/pending with its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -39,7 +41,8 @@ which is not built. Every missed figure is listed in signoff/pending with its re
 | VSTORE ripple at 0 dBm | at most 50 mV | 105.4 mV, missed | 21.4 mV | 130.3 mV, missed |
 | WAKE during the start-up ramps | at most 0.1 V | 0.78 uV | 0.43 uV | 5.7 uV |
 | Whole circuit at -18 dBm, WAKE then PD | 1 | 1 | 0, missed | 1 |
-| Model against transistors at -20 dBm | at most 10% | not built | | |
+| Model against transistors at -20 dBm | at most 10% | 0.3% (model 1.138 V, transistors 1.135 V) | | |
+| Charge from 0 V to 1.0 V at -20 dBm, model (stretch) | at most 50 us | 366 us, missed | | |
 | Sensitivity at -24 dBm (stretch) | at least 1.1 V | 0.805 V, missed | | |
 | Threshold untrimmed, middle code (stretch) | none | 0.997 V | 0.985 V | 1.026 V |
 | Its sigma, 10 mismatch samples at tt (stretch) | none | 11.9 mV | | |
@@ -76,6 +79,39 @@ network, and releases (the sink below 10 nA after VSTORE falls below the knee) i
 3.7 us, which leaves out the charge of the pump chain and so reads short. The aim is a release
 within 1 us, which no row holds and which is not met.
 
+## Model
+
+model/ holds a Python model of the harvester (numpy and scipy). The model bench (`model` in
+signoff/didwake.toml) fits it at its corner from four block runs that it makes through signoff
+on the same netlists, so dw_rect and dw_tune are the extracted cells:
+- a DC sweep of the two diode-connected devices of a stage, to which the law
+  I = Is (exp(v/n VT) - exp(-v/m VT)) is fitted for each (the lower one has its bulk on its anode,
+  the upper one on its source),
+- the rectifier's AC run at 915 MHz with VSTORE at 1.0 V, which gives C_RECT, each diode's share
+  of the RFX swing and the capacitance of each chain node,
+- the macro without its rectifier as a two-port between RFIN and RFX at every tuning code, which
+  gives Cs and the bank's capacitance and loss,
+- the load on VSTORE from the detector, level shifter and limiter, held at 17 levels without tone.
+
+Each diode passes its cycle average under the tone, which is the Bessel-function law, so the chain's
+output at a given current is the sum of the diodes' biases. VA at RFX comes from the source, pads,
+bondwires, the measured two-port and the coil (19 nH, Q 40, so R_LP is 4.84 kohm), with the
+rectifier as C_RECT and its large-signal loss R_RECT. VSTORE settles where the rectifier's current
+meets the load curve, so the model holds with the limiter active (F5). The charge time integrates
+the 32 chain nodes from 0 V to 1.0 V. The same bench then runs the whole macro on transistors from
+two starts 40 mV either side of the model's level and takes the level where the slope crosses
+zero, as the sensitivity bench does, and prints model.vstore_err_pct.
+
+Its transistor runs use the trapezoidal rule at a 25 ps step, because gear integration damps the
+input tank: at -20 dBm and tt RFX read 217 mV at gear's 50 ps step against 261 mV at 25 ps by
+the trapezoidal rule and 267.5 mV by AC (Design failures, "Model against transistors, first
+comparison"). The sens, clamp and whole benches still use gear at 50 ps, which signoff/pending
+lists. In the clean-clone CI run of 10a4c5d the model read 1.138 V at tt and the transistors
+1.135 V (slopes +0.37 and -0.47 mV/us from 1.101 and 1.178 V), 0.3%, and the charge time was
+366 us against the 50 us stretch row. `make -j3 model` records the model's predictions
+of sensitivity against code and coil tolerance, charge time against power and threshold spread in
+doc/data/model_predictions.md.
+
 ## Ports
 
 | Port | Direction | Domain | Function |
@@ -101,9 +137,13 @@ netlists, and the rule scripts need a Python with the klayout module (`$PYTHON_E
 | `make update-netlists` | copies them over the committed netlists after a generator changes |
 | `make layout` | draws dw_rect and dw_tune with the kit's PCells into build/gds |
 | `make pictures` | renders the two layouts into doc/dw_rect_layout.png and doc/dw_tune_layout.png, which are committed |
-| `make test` | runs the trim search on the known answers in tests/cases, and the LU.b and wide-metal scripts on test layouts with known violations |
+| `make datasheet-data` | runs the tune and trim benches through signoff, outside CI (about half an hour on two cores), and records the resonances and thresholds in doc/data with the commands and commit |
+| `make plots` | draws the datasheet's plots (doc/plot_*.png, committed) from the records in doc/data |
+| `make test` | runs the known-answer cases in tests/cases (the trim search, the production trim, the model's fits and readers, the settle reader of the trim's transistor run), and the LU.b and wide-metal scripts on test layouts with known violations |
+| `make -j3 model` | runs the model bench at tt, ss_cold and ff_hot and at -22, -20 and -18 dBm, outside CI (about half an hour on six cores), and records the model's predictions in doc/data (model_predictions.md, power.csv, load.csv) |
 | `make sim` | runs the whole circuit at the typical corner and prints its figures |
 | `make check` | the test command: `make test`, then `signoff run` on every configuration in signoff/, failing unless it ends SIGNOFF PASS or SIGNOFF OPEN, and prints the CPU time of its runs in core-minutes |
+| `make trim-transistors` | runs the production trim once on transistors at tt, outside CI, and records it in doc/data/trim_tt.txt |
 | `make -k -j4 crossings` | runs the shorter benches at the crossing corners of crossings/didwake.toml, outside CI |
 
 `.ci/run` installs what the check uses and runs `make check`. Only SIGNOFF PASS is signed off.
@@ -120,13 +160,13 @@ deliberate test bug.
 |---|---|---|---|
 | comparator_flavour | signoff/didwake.toml | the comparator's thick-oxide pMOS in dw_det drawn as thin oxide | the threshold row (the trip fell to 0.52 V at tt in a scratch run) |
 | hold_cap_via | signoff/dw_rect.toml | the stage tile's hold-node via from Metal1 to Metal2 left out of layout/dw_rect.py | LVS (51 nets against 35) |
+| rectifier_tail_well | signoff/didwake.toml | the last tile of layout/dw_rect.py drawn without its isolated well and well tie, so the last diode's bulk is on VSS | model_agreement, since the model keeps the rectifier as designed (18.4% at tt in the clean-clone CI run of 10a4c5d, the transistors reading 0.966 V against the model's 1.144 V) |
 
 The plan named swapped trim bits as the circuit fault. A swap is not caught by the threshold
 row, because the trim tries every code at 27 C and keeps the nearest, so a swap only renames the
 codes: with the TRIM2 switch's gate wired to TRIM1, scratch runs of the trim bench read 1.062,
 1.042 and 0.937 V at tt, ss_cold and ff_hot, all inside 0.9 to 1.1 V. The comparator flavour slip
-stands in its place. The fault that must move a figure of the model waits for the model
-(signoff/pending).
+stands in its place.
 
 ## Run times
 
@@ -153,9 +193,13 @@ In the clean-clone CI run of bdb1474 (`.ci/run` with an empty HOME), with the ru
 | sens at -24 dBm (stretch) | 13.6 min | | |
 
 That run ended in 43 min 50 s on 8 cores, and `make check` printed 189.3 core-minutes of CPU for
-its sign-off runs, so a 2-core machine would need about 1 h 39 min, within its two hours. It
-misses the 30-minute aim, because the whole run at ss_cold (36 min) starts late and runs its
-full 20 us without WAKE. The CPU is under the 200 core-minute aim.
+its sign-off runs. The clean-clone CI run of 10a4c5d added the model bench, which ran 7 min at tt
+(13 s of block runs, then its two transistor runs side by side), and its planted fault, and
+ended in 49 min 33 s, with `make check` printing 188.2 core-minutes. The `make model` runs shared
+the machine for its first 4 minutes. At that CPU a 2-core machine would need about 1 h 35 min for
+the sign-off runs, within its two hours. It misses the 30-minute aim, because the whole run at
+ss_cold (31 min in this run) starts late and runs its full 20 us without WAKE. The CPU is under
+the 200 core-minute aim.
 
 ## Layout of the repository
 
@@ -165,8 +209,10 @@ full 20 us without WAKE. The CPU is under the 200 core-minute aim.
 | benches/ | the bench fixture and one ngspice deck a bench |
 | signoff/ | the sign-off configurations (the macro, and dw_rect and dw_tune as drawn cells), the locked limits and the pending list |
 | layout/ | the scripts that draw dw_rect and dw_tune, and our own LU.b and wide-metal rule scripts |
-| tests/cases/ | known-answer cases for the trim search, and their runner |
+| model/ | the Python model of the harvester, its bench and block decks, its predictions, and the production trim |
+| trim/ | the configuration of the production trim's transistor runs, outside CI |
+| tests/cases/ | known-answer cases for the trim search, the production trim, the model and the settle reader, and their runners |
 | tests/rules/ | test layouts for the rule scripts, and their runner |
 | tests/faults/ | the planted faults' patches |
-| doc/ | design review, design failures, crossing runs and block notes |
+| doc/ | datasheet with its plots and recorded runs, design review, design failures, crossing runs and block notes |
 | crossings/ | the crossing corners for `make crossings`, run outside CI; figures in doc/crossings.md |

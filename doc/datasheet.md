@@ -84,15 +84,17 @@ The electrical characteristics are given at three corners:
 
 ## Electrical characteristics
 
-Every figure below comes from the clean-clone CI run of commit bdb1474 (`.ci/run`, which runs
-`signoff run` on every configuration), the run behind the results in the README. The source
-column says what was simulated:
+Every figure below but the model's comes from the clean-clone CI run of commit bdb1474
+(`.ci/run`, which runs `signoff run` on every configuration). The source column says what was
+simulated:
 - E+S is the macro with dw_rect and dw_tune extracted from their drawn layouts (capacitance
   only) and dw_det, dw_ls and dw_clamp on the schematic with estimated wire loads. signoff puts
   in the drawn cells wherever a layout exists, so every macro bench runs this way.
 - E is the drawn cell alone, extracted, in its own configuration.
+- M is the model, fitted by the model bench at the corner from block runs on the same netlists.
 
-None of these figures comes from the model. A blank cell is a corner that the row is not held
+The model's two rows come from the clean-clone CI run of 10a4c5d, whose circuits are those of
+bdb1474 and whose shared figures are the same. A blank cell is a corner that the row is not held
 at.
 
 | Parameter | Condition | Limit | tt | ss_cold | ff_hot | Source | Run |
@@ -120,6 +122,8 @@ at.
 | VSTORE under the limiter | 40 uA into VSTORE | | 1.353 V | 1.379 V | 1.388 V | E+S | bdb1474 CI, loop |
 | Limiter phase margin | worst loop cut | at least 45 degrees | 51.3 | 78.7 | 52.9 | E+S | bdb1474 CI, loop |
 | Rectifier current into 1.1 V | 0.39 V at RFX | at least 8 nA | 122.8 nA | 5.60 nA, missed | 1309 nA | E (dw_rect) | bdb1474 CI, rect |
+| Model against transistors | VSTORE at -20 dBm | at most 10% | 0.3% (1.138 V against 1.135 V) | | | M and E+S | 10a4c5d CI, model |
+| Charge from 0 V to 1.0 V (stretch) | -20 dBm | at most 50 us | 366 us, missed | | | M | 10a4c5d CI, model |
 
 The sensitivity bench reads the settled level from two runs, started at 1.06 and 1.14 V, as the
 level where the slope of VSTORE crosses zero. At ss_cold this is an interpolation between the
@@ -137,7 +141,7 @@ The missed figures stand in the pending list (signoff/pending) with their reason
   which forces VSTORE, reads 2.05 us there. The cause is not found.
 - The rectifier's own row misses at ss_cold against the 8 nA load budget, while the macro's
   own load at 1.1 V there is 1.64 nA.
-- Sensitivity at -24 dBm is a stretch row and gates nothing.
+- Sensitivity at -24 dBm and the charge time are stretch rows and gate nothing.
 
 ## Threshold and trim
 
@@ -328,5 +332,5 @@ doc/data, and each plot's footer names its file and the run that made it. The re
 threshold records are made again with `make datasheet-data` (doc/record.py), which runs the tune
 and trim benches through signoff, about half an hour on two cores. The power and load records
 and doc/data/model_predictions.md are made again with `make -j3 model` (model/predict.py), which
-runs the model bench at each corner and three powers, about an hour on six cores. The layout
+runs the model bench at each corner and three powers, about half an hour on six cores. The layout
 pictures come from `make pictures`.

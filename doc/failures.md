@@ -630,6 +630,20 @@ adds nothing. The model bench's transistor runs now use the trapezoidal rule at 
 costs about the same as gear at 50 ps. With it the transistors settle at 1.135 V (slopes +0.37
 and -0.47 mV/us from 1.101 and 1.178 V) against the model's 1.138 V, 0.3%.
 
-The sens, clamp and whole benches still run gear at a 50 ps step, so their RFX and VSTORE read
-low at a given power. The sensitivity figures are pessimistic by that much, and the strong-signal
-figures may be optimistic. This is listed in signoff/pending and is not fixed here.
+The sens, clamp and whole benches, and the production trim's trim_tune bench, still run gear at
+a 50 ps step, so their RFX and VSTORE read low at a given power. The sensitivity figures are
+pessimistic by that much, and the strong-signal figures may be optimistic. This is listed in
+signoff/pending and is not fixed here.
+
+## Model bench's transistor runs near the knee and at ss_cold
+
+In the first `make model` runs the transistor figure came out wrong in two ways, with nothing to
+stop it. At -18 dBm at tt the run started 40 mV above the model's 1.306 V began above the
+limiter's knee, and the limiter pulled it to 1.075 V within the run, below the run started under
+it. At ss_cold the runs from 0.62 and 0.82 V (at -22 and -20 dBm) lost their start values in
+the cold operating point and read about 1 mV, and the slopes still gave a level of 0.061 V at
+-22 dBm. The slope reader now refuses runs that cross and runs that end more than 0.1 V from
+their start, since the chain's time constant is tens of microseconds and more. Near the knee
+(tt at -18 dBm, ff_hot at -20 and -18 dBm) and at ss_cold below -18 dBm the bench therefore
+gives no transistor figure. Not fixed: the two-start method needs a start below the knee there,
+and the cold start needs the operating point of the sensitivity bench's runs from 1.06 and 1.14 V.
