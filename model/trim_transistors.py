@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 import argparse
 import concurrent.futures
-import math
 import pathlib
 import re
 import subprocess
 import sys
+
+import production_trim
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 PRODUCTION_TRIM = ROOT / "model" / "production_trim.py"
@@ -20,7 +21,6 @@ CELLS = ("dw_tune", "dw_rect", "dw_det", "dw_ls", "dw_clamp")
 
 TUNE_FIGURES = ("tune_code_read", "tripped_low", "tripped_high", "level_low_v", "slope_low_mv_us",
                 "level_high_v", "slope_high_mv_us", "vstore_v")
-NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 
 
 class RunError(Exception):
@@ -30,12 +30,10 @@ class RunError(Exception):
 # PRINTED FIGURES
 
 def parse_number(word, where):
-    if not NUMBER.fullmatch(word):
-        raise RunError(f"{where}: '{word}' is not a number")
-    value = float(word)
-    if not math.isfinite(value):
-        raise RunError(f"{where}: '{word}' is not a finite number")
-    return value
+    try:
+        return production_trim.parse_number(word, where)
+    except production_trim.MeasurementError as error:
+        raise RunError(str(error)) from None
 
 
 def read_figures(text, names, where):
