@@ -20,7 +20,6 @@ THRESHOLD_V = 1.0
 AC_LEVEL_V = 1.0           # VSTORE of the rectifier's and the network's small-signal runs
 START_OFFSET_V = 0.04      # the transistor starts bracket the model's level by this much
 START_DRIFT_V = 0.1        # farthest that a transistor run may move from its start
-LOAD_LEVELS = "0.2 0.4 0.6 0.8 0.9 0.95 1.0 1.05 1.1 1.15 1.2 1.25 1.3 1.35 1.4 1.45 1.5"
 
 
 class BenchError(RuntimeError):
@@ -159,8 +158,9 @@ class Runs:
     def load(self, norect):
         log = self.deck("load", "load.sp", includes=[norect])
         rows = re.findall(r"^load\s+(\S+)\s+(\S+)\s+(\S+)\s*$", log, re.M)
-        if len(rows) != len(LOAD_LEVELS.split()):
-            raise BenchError(f"load: {len(rows)} levels measured, expected {len(LOAD_LEVELS.split())}")
+        levels = re.search(r"^foreach level (.+)$", (spice.DECKS / "load.sp").read_text(), re.M).group(1).split()
+        if [row[0] for row in rows] != levels:
+            raise BenchError(f"load: levels {[row[0] for row in rows]} measured, expected {levels}")
         levels = [float(level) for level, _, _ in rows]
         early = [-float(value) for _, value, _ in rows]
         late = [-float(value) for _, _, value in rows]
