@@ -276,13 +276,13 @@ follows:
 | ff_hot | -22 dBm | 7 | 1.144 V | 1.151 V | 0.6% |
 
 At ss_cold both transistor runs still rose (0.55 and 0.20 mV/us at 1.177 and 1.255 V), so the
-figure is an extrapolation 46 mV above the upper run, over a chain whose time constant there is
-close to a millisecond. The other runs gave no transistor figure, and the model bench refuses them
-on purpose. At -18 dBm at tt and at -20 and -18 dBm at ff_hot the level lies near the limiter's
-knee, where the limiter acts within the run and releases slowly, so one run moved more than
-0.1 V from its start or the two runs crossed. At ss_cold the runs from 0.62 and 0.82 V at -22 and -20 dBm
-lost their start values in the cold operating point and fell to 0 V. The specification compares
-the model with the transistors at tt alone (model_agreement).
+figure is an extrapolation 45 mV above the upper run, over a chain whose time constant there is
+close to a millisecond. The other runs gave no transistor figure, and the model bench refuses
+them on purpose. At -18 dBm at tt and at -20 and -18 dBm at ff_hot the level lies near the
+limiter's knee, where the limiter acts within the run and releases slowly, so one run moved more
+than 0.1 V from its start or the two runs crossed. At ss_cold the runs from 0.62 and 0.82 V at
+-22 and -20 dBm lost their start values in the cold operating point and fell to 0 V. The
+specification compares the model with the transistors at tt alone (model_agreement).
 
 ![VSTORE against available power](plot_power.png)
 
