@@ -112,6 +112,7 @@ def main():
         passed, note = run_case(path, parts)
         misses += not passed
         print(f"{'pass' if passed else 'MISS'} {path.name}: {note}")
+    print(f"{len(cases) - misses} passed, {misses} failed")
     sys.exit(1 if misses else 0)
 
 
