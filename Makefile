@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 RUNS := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: all netlists update-netlists layout pictures plots datasheet-data test sim model trim-transistors check crossings clean
+.PHONY: all netlists update-netlists layout pictures plots datasheet-data test sim model power trim-transistors check crossings clean
 
 all: netlists layout
 
@@ -93,6 +93,18 @@ $(MODEL_OUT)/%.done: | netlists layout
 	  --out $(MODEL_OUT)/$* > $(MODEL_OUT)/$*.log 2>&1
 	cat $(MODEL_OUT)/$*.log
 	touch $@
+
+# STRONG SIGNAL ON TRANSISTORS
+# Outside CI. The sensitivity bench's two starts at -12 and -6 dBm at each corner, one from the
+# trip + 25 mV of a part trimmed to the top of the threshold row and one from the strong-signal
+# aim, so that the slopes show where VSTORE settles between them. Six runs of about 15 minutes,
+# recorded by hand in doc/power.md.
+POWER_OUT ?= build/power
+
+power: netlists layout
+	signoff sim signoff/didwake.toml sens --corner tt,ss_cold,ff_hot --at pin_dbm=-12,-6 \
+	  --at vlow=1.125 --at vhigh=1.45 -j 6 --out $(POWER_OUT) > $(POWER_OUT).log 2>&1; \
+	  status=$$?; cat $(POWER_OUT).log; exit $$status
 
 # PRODUCTION TRIM ON TRANSISTORS
 # Outside CI, 89 minutes on two cores at tt. The trim bench gives the thresholds, trim_tune of

@@ -6,6 +6,9 @@
 .param ftone=915e6
 .param vstart=1.1
 .param vstage={vstart}
+.param vlow=1.06 vhigh=1.14
+.csparam vlow={vlow}
+.csparam vhigh={vhigh}
 .param rfon=0
 .param pin={pin_dbm}
 .param amp={rfon*sqrt(8*50*1e-3*pow(10, pin/10))}
@@ -72,14 +75,14 @@ let load_110_na = -i_hold*1e9
 print load_110_na
 destroy
 
-* TONE FROM BELOW AND FROM ABOVE 1.1 V
+* TONE FROM BELOW AND FROM ABOVE
 * The output time constant is 0.2 to 1 ms at ss_cold, so a run of a few us barely
 * leaves its start. Each run's slope is read once the stage nodes have settled on
 * the tone, and the settled level is taken where the slope crosses zero.
 alterparam rhold = 1e15
 alterparam rfon = 1
-alterparam vstart = 1.06
-alterparam vstage = 1.06
+alterparam vstart = $&vlow
+alterparam vstage = $&vlow
 reset
 tran 50p 4u 0 50p
 meas tran early_low avg v(VSTORE) from=2.5u to=3.25u
@@ -88,8 +91,8 @@ set early_low = "$&early_low"
 set late_low = "$&late_low"
 destroy
 
-alterparam vstart = 1.14
-alterparam vstage = 1.14
+alterparam vstart = $&vhigh
+alterparam vstage = $&vhigh
 reset
 tran 50p 4u 0 50p
 meas tran early_high avg v(VSTORE) from=2.5u to=3.25u

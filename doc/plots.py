@@ -171,9 +171,10 @@ def plot_threshold(data, out):
 def plot_power(data, out):
     path = data / "power.csv"
     comment, rows = read_table(path, {"corner": str, "pin_dbm": float, "vstore_v": float, "source": str})
-    unknown = sorted({row["source"] for row in rows} - {"model", "transistors"})
+    sources = {"model", "model on the DC sweep", "transistors"}
+    unknown = sorted({row["source"] for row in rows} - sources)
     if unknown:
-        raise DataError(f"{path}: source must be model or transistors, not {', '.join(unknown)}")
+        raise DataError(f"{path}: source must be one of {', '.join(sorted(sources))}, not {', '.join(unknown)}")
     figure, axes = new_figure()
     seen = []
 
@@ -186,8 +187,12 @@ def plot_power(data, out):
                        if row["corner"] == corner and row["source"] == "model")
         transistors = sorted((row["pin_dbm"], row["vstore_v"]) for row in rows
                              if row["corner"] == corner and row["source"] == "transistors")
+        table = sorted((row["pin_dbm"], row["vstore_v"]) for row in rows
+                       if row["corner"] == corner and row["source"] == "model on the DC sweep")
         if model:
             axes.plot(*zip(*model), "-", color=colour, label=f"{corner} model")
+        if table:
+            axes.plot(*zip(*table), "--", color=colour, linewidth=0.9, label=f"{corner} model, DC sweep")
         if transistors:
             axes.plot(*zip(*transistors), "o", color=colour, markersize=5, label=f"{corner} transistors")
 

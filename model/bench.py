@@ -12,7 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 import spice
-from harvester import (TONE_HZ, Coil, DiodeLaw, Harvester, InputNetwork, LoadCurve, Rectifier,
+from harvester import (TONE_HZ, Coil, DiodeLaw, DiodeTable, Harvester, InputNetwork, LoadCurve, Rectifier,
                        fit_diode)
 
 STAGES = 16
@@ -220,6 +220,7 @@ def build_model(folder, header, netlist, temp_c):
                           c_rect=ac_values["c_rect_ff"] * 1e-15, node_caps=node_caps)
     harvester = Harvester(rectifier, InputNetwork(y_codes, Coil()), LoadCurve(load_voltage, load_current))
     fits = {"law_a": law_a, "law_b": law_b, "fit_worst": max(worst_a, worst_b),
+            "sweep": {"voltage": voltage.tolist(), "current_a": current_a.tolist(), "current_b": current_b.tolist()},
             "g_rect_small_us": ac_values["g_rect_us"], "load_drift": load_drift}
     return harvester, fits
 
@@ -275,7 +276,7 @@ def main():
         "load_drift_pct": 100 * fits["load_drift"],
     }
     # The fit is kept for `make model` even where the transistor runs then fail.
-    save(folder / "model.json", harvester, lines)
+    save(folder / "model.json", harvester, lines, fits["sweep"])
 
     # TRANSISTORS
     try:
@@ -310,11 +311,11 @@ def main():
           f"the whole macro on transistors")
     for name, value in lines.items():
         print(f"{name} = {value:.6g}")
-    save(folder / "model.json", harvester, lines)
+    save(folder / "model.json", harvester, lines, fits["sweep"])
     return 0
 
 
-def save(path, harvester, printed):
+def save(path, harvester, printed, sweep):
     """The fitted model and the printed figures, for the predictions of `make model`."""
     rect = harvester.rectifier
     law = lambda item: {"i_s": item.i_s, "n": float(item.n), "m": float(item.m), "vt": item.vt}
@@ -330,14 +331,23 @@ def save(path, harvester, printed):
                     for code, matrix in harvester.network.y_codes.items()},
         "load": {"voltage": list(harvester.load.voltage), "current": list(harvester.load.current)},
         "figures": {name: float(value) for name, value in printed.items()},
+        "diode_sweep": sweep,
     }
     path.write_text(json.dumps(record, indent=1) + "\n")
 
 
-def load(path):
-    """A Harvester and its figures from a saved model.json."""
+def load(path, table=False):
+    """A Harvester and its figures from a saved model.json. With table set, each diode is its
+    DC sweep instead of the fitted law, for swings beyond the law's reach."""
     record = json.loads(pathlib.Path(path).read_text())
-    laws = [DiodeLaw(item["i_s"], item["n"], item["m"], item["vt"]) for item in record["laws"]]
+    if table:
+        if "diode_sweep" not in record:
+            raise ValueError(f"{path}: no diode sweep saved")
+        sweep = record["diode_sweep"]
+        pair = [DiodeTable(sweep["voltage"], sweep["current_a"]), DiodeTable(sweep["voltage"], sweep["current_b"])]
+        laws = pair * (len(record["laws"]) // 2)
+    else:
+        laws = [DiodeLaw(item["i_s"], item["n"], item["m"], item["vt"]) for item in record["laws"]]
     rectifier = Rectifier(laws, record["swings"], record["c_rect"], record["node_caps"])
     y_codes = {int(code): [[complex(*y) for y in row] for row in matrix]
                for code, matrix in record["y_codes"].items()}

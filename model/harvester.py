@@ -60,6 +60,46 @@ class DiodeLaw:
         return optimize.brentq(lambda u: self.mean_current(u, swing) - current, low, high, xtol=1e-9)
 
 
+@dataclass
+class DiodeTable:
+    """One diode-connected device as its DC sweep, for swings beyond the fitted law's reach.
+
+    The cycle averages are taken quasi-statically over the tone period. The current is
+    interpolated on an asinh scale, so that pA and mA both count between sweep points, and
+    extended beyond the sweep along its end slopes so that bracket searches can pass the
+    ends. A solution that needs those extensions is marked by Rectifier.diode_span.
+    """
+    voltage: list
+    current: list
+    points: int = 256          # samples over a tone period
+
+    def __post_init__(self):
+        self.volts = np.asarray(self.voltage, dtype=float)
+        amps = np.asarray(self.current, dtype=float)
+        self.floor = float(np.max(np.abs(amps[np.abs(self.volts) < 0.06])))
+        self.scaled = np.arcsinh(amps / self.floor)
+        self.phase = np.sin(2 * math.pi * (np.arange(self.points) + 0.5) / self.points)
+
+    def current_at(self, v):
+        v = np.asarray(v, dtype=float)
+        volts, scaled = self.volts, self.scaled
+        inside = np.interp(v, volts, scaled)
+        below = scaled[0] + (v - volts[0]) * (scaled[1] - scaled[0]) / (volts[1] - volts[0])
+        above = scaled[-1] + (v - volts[-1]) * (scaled[-1] - scaled[-2]) / (volts[-1] - volts[-2])
+        return self.floor * np.sinh(np.where(v < volts[0], below, np.where(v > volts[-1], above, inside)))
+
+    def covers(self, low, high):
+        return self.volts[0] <= low and high <= self.volts[-1]
+
+    def mean_current(self, u, swing):
+        return float(np.mean(self.current_at(u + swing * self.phase)))
+
+    def mean_power(self, u, swing):
+        return float(np.mean(swing * self.phase * self.current_at(u + swing * self.phase)))
+
+    bias_for_current = DiodeLaw.bias_for_current
+
+
 def fit_diode(voltage, current, temp_c):
     """Least-squares fit of the diode law to a DC sweep, on an asinh scale so that pA and uA both count."""
     voltage = np.asarray(voltage, dtype=float)
@@ -118,6 +158,14 @@ class Rectifier:
             raise ValueError(f"rectifier: no current holds {vout:.3f} V at VA {va:.3f} V")
         return optimize.brentq(lambda i: self.output_voltage(i, va) - vout, low, high,
                                xtol=1e-20, rtol=1e-8)
+
+    def diode_span(self, current, va):
+        """Lowest and highest voltage across any diode over the tone period at this operating point."""
+        low, high = math.inf, -math.inf
+        for law, k in zip(self.laws, self.swings):
+            u = law.bias_for_current(current, k * va)
+            low, high = min(low, u - k * va), max(high, u + k * va)
+        return low, high
 
     def input_conductance(self, current, va):
         """1/R_RECT: the RF power that the diodes take at their bias, as a conductance at RFX."""

@@ -18,7 +18,10 @@ TOLERANCES = (-0.10, 0.0, 0.10)
 POWERS_DBM = [-30 + 2 * step for step in range(16)]
 CHARGE_DBM = (-24, -22, -20, -18, -16, -14, -12, -10)
 TRIM_TONE_DBM = -18
-LAW_SWING_V = 0.35          # the diode law is fitted to a sweep of +-0.35 V
+LAW_SWING_V = 0.35          # the diode law is fitted within +-0.3 V of its DC sweep
+STRONG_DBM = [-24 + 2 * step for step in range(13)]
+STRONG_FROM_DBM = -18
+TRIP_MARGIN_V = 0.025
 
 
 def revision():
@@ -57,7 +60,30 @@ def corner_predictions(path):
             power.append((pin, vstore))
     charge = [(pin, harvester.charge_time(pin, code, THRESHOLD_V)
                if harvester.open_swing(pin, code) <= LAW_SWING_V else None) for pin in CHARGE_DBM]
-    return record, code, table, power, charge
+    return record, code, table, power, charge, strong_signal(path, code)
+
+
+# STRONG SIGNAL
+# Each diode as its DC sweep in place of the fitted law, since from about -18 dBm the swings
+# leave the law's reach. The limiter's DC load curve alone sets the level; its fast path acts
+# on steps only.
+
+def strong_signal(path, code):
+    harvester, _ = bench.load(path, table=True)
+    rect = harvester.rectifier
+    levels = []
+    for pin in STRONG_DBM:
+        try:
+            vstore, va = harvester.settle(pin, code)
+        except ValueError as error:
+            levels.append((pin, None, str(error)))
+            continue
+        low, high = rect.diode_span(harvester.load(vstore), va)
+        if all(law.covers(low, high) for law in rect.laws):
+            levels.append((pin, vstore, None))
+        else:
+            levels.append((pin, None, f"the diodes swing from {low:.2f} to {high:.2f} V, beyond the DC sweep"))
+    return levels
 
 
 # PRODUCTION TRIM ON THE MODEL
@@ -123,7 +149,7 @@ def dbm(value):
     return "no" if math.isnan(value) else f"{value:.1f}"
 
 
-def write(results, runs, out, spread=None, trims=None, failed=()):
+def write(results, runs, out, spread=None, trims=None, failed=(), trip_at_middle=None):
     lines = [f"# Model predictions, made by `make model` (model/predict.py) from the model bench's runs in "
              f"{runs} on {revision()}. Every figure is the model's, except the transistor VSTORE at the "
              "run's own power.", ""]
@@ -144,7 +170,7 @@ def write(results, runs, out, spread=None, trims=None, failed=()):
         lines += ["", "Runs that gave no figure:", ""]
         lines += [f"- {name}: {reason}" for name, reason in failed]
 
-    for record, code, table, _, _ in results:
+    for record, code, table, *_ in results:
         lines += ["", f"## Sensitivity at {record['corner']}", "",
                   f"Available power (dBm) for VSTORE of {TARGET_V} V at each tuning code, coil at "
                   "-10%, nominal and +10%. The code search of the bench picks code "
@@ -165,13 +191,51 @@ def write(results, runs, out, spread=None, trims=None, failed=()):
               "|---|" + "---|" * len(results)]
     for index, pin in enumerate(CHARGE_DBM):
         cells = []
-        for *_, charge in results:
+        for _, _, _, _, charge, _ in results:
             value = charge[index][1]
             if value is None:
                 cells.append("outside the law")
             else:
                 cells.append("never" if math.isinf(value) else f"{value * 1e6:.1f} us")
         lines.append(f"| {pin} | " + " | ".join(cells) + " |")
+    lines += ["", "## Strong signal", "",
+              "Settled VSTORE (V) at the code of each run, with each diode taken as its DC sweep instead "
+              "of the fitted law (quasi-static cycle averages), and the detector and limiter as their "
+              "DC load curve. The law's own curve is given beside it where the swings stay within its reach.",
+              "", "| Power (dBm) | " + " | ".join(f"{record['corner']} DC sweep | {record['corner']} law"
+                                                   for record, *_ in results) + " |",
+              "|---|" + "---|---|" * len(results)]
+    for index, pin in enumerate(STRONG_DBM):
+        cells = []
+        for _, _, _, power, _, strong in results:
+            level = strong[index][1]
+            cells.append("outside the sweep" if level is None else f"{level:.3f}")
+            law = dict(power).get(pin)
+            cells.append("" if law is None else f"{law:.3f}")
+        lines.append(f"| {pin} | " + " | ".join(cells) + " |")
+    lines += ["", f"Lowest settled VSTORE from {STRONG_FROM_DBM} to {STRONG_DBM[-1]} dBm against the trip after "
+              f"trim + {TRIP_MARGIN_V * 1e3:.0f} mV (production trim on the model, below, or the middle trim "
+              "code where no trim is given):", "",
+              "| Corner | Lowest VSTORE (V) | At (dBm) | Trip + 25 mV (V) | Held above |", "|---|---|---|---|---|"]
+    trimmed = {}
+    if trims:
+        for corner, _, result, _ in trims[1]:
+            if result is not None:
+                trimmed[corner] = result.vth_trimmed_v
+    for record, _, _, _, _, strong in results:
+        corner = record["corner"]
+        span = [(level, pin) for pin, level, _ in strong if pin >= STRONG_FROM_DBM and level is not None]
+        gaps = [pin for pin, level, _ in strong if pin >= STRONG_FROM_DBM and level is None]
+        trip = trimmed.get(corner, trip_at_middle.get(corner) if trip_at_middle else None)
+        if not span or trip is None:
+            lines.append(f"| {corner} | no figure | | | no |")
+            continue
+        lowest, at = min(span)
+        held = "yes" if lowest >= trip + TRIP_MARGIN_V and not gaps else "no"
+        if gaps:
+            held += f" (no level at {', '.join(str(pin) for pin in gaps)} dBm)"
+        lines.append(f"| {corner} | {lowest:.3f} | {at} | {trip + TRIP_MARGIN_V:.3f} | {held} |")
+
     if trims:
         codes_path, rows = trims
         lines += ["", "## Production trim on the model", "",
@@ -213,9 +277,12 @@ def write_curves(results, points, runs, data):
                     "code of each run, transistor points from the same runs (extracted dw_rect and dw_tune, "
                     "other blocks schematic)\n")
         power.write("corner,pin_dbm,vstore_v,source\n")
-        for record, _, _, curve, _ in results:
+        for record, _, _, curve, _, strong in results:
             for pin, vstore in curve:
                 power.write(f"{record['corner']},{pin},{vstore:.4f},model\n")
+            for pin, vstore, _ in strong:
+                if vstore is not None:
+                    power.write(f"{record['corner']},{pin},{vstore:.4f},model on the DC sweep\n")
             for pin, vstore in sorted(points.get(record["corner"], [])):
                 power.write(f"{record['corner']},{pin:g},{vstore:.4f},transistors\n")
     with open(data / "load.csv", "w") as load:
@@ -272,15 +339,17 @@ def main():
     if args.threshold:
         spread = (args.threshold, threshold_spread(args.threshold))
     trims = None
+    trip_at_middle = None
     if args.trim_codes:
         thresholds = read_trim_codes(args.trim_codes)
+        trip_at_middle = {corner: codes[4] for corner, codes in thresholds.items() if 4 in codes}
         missing = [corner for corner in corners if corner not in thresholds]
         if missing:
             print(f"model: {args.trim_codes} has no thresholds at {', '.join(missing)}", file=sys.stderr)
             return 1
         trims = (args.trim_codes, [model_trim(chosen[corner], thresholds[corner], TRIM_TONE_DBM)
                                    for corner in corners])
-    write(results, args.runs, args.out, spread, trims, failed)
+    write(results, args.runs, args.out, spread, trims, failed, trip_at_middle)
     if args.data:
         write_curves(results, points, args.runs, args.data)
     print(f"model: wrote {args.out}")

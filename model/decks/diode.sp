@@ -9,7 +9,7 @@ Xdiode_b anode_b anode_b 0 0 sg13_lv_nmos w={diode_w} l={diode_l} ng=1
 
 .control
 set num_threads=1
-dc Vanode -0.35 0.35 0.01
+dc Vanode -1.2 1.2 0.01
 let current_a = i(Vsense_a)
 let current_b = i(Vsense_b)
 wrdata diode.dat current_a current_b

@@ -10,8 +10,8 @@ from scipy import special
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "model"))
 import bench  # noqa: E402
-from harvester import (TONE_HZ, Coil, DiodeLaw, Harvester, InputNetwork, LoadCurve,  # noqa: E402
-                       Rectifier, fit_diode, thermal_voltage)
+from harvester import (TONE_HZ, Coil, DiodeLaw, DiodeTable, Harvester, InputNetwork,  # noqa: E402
+                       LoadCurve, Rectifier, fit_diode, thermal_voltage)
 
 VT = thermal_voltage(27)
 OMEGA = 2 * math.pi * TONE_HZ
@@ -60,6 +60,36 @@ def case_diode_fit_sees_sign():
     if abs(law.n / truth.n - 1) < 0.5 and abs(law.m / truth.m - 1) < 0.5:
         return False, f"a mirrored sweep fitted n {law.n:.3f} and m {law.m:.3f}, close to the truth"
     return True, f"a mirrored sweep fits n {law.n:.3f}, m {law.m:.3f}"
+
+
+def case_diode_table_matches_law():
+    """The DC sweep of a known law, averaged over the period, gives the law's Bessel averages,
+    within 0.5% of the mean magnitude of the current over the period (forward and reverse
+    branches nearly cancel at small swings)."""
+    truth = DiodeLaw(3e-10, 1.25, 6.0, VT)
+    voltage = np.arange(-1.2, 1.2001, 0.01)
+    table = DiodeTable(voltage, truth.current(voltage))
+    for u, swing in ((-0.05, 0.1), (-0.02, 0.3), (-0.1, 0.6)):
+        scale = float(np.mean(np.abs(truth.current(u + swing * table.phase))))
+        for name, found, expected in (("current", table.mean_current(u, swing), truth.mean_current(u, swing)),
+                                      ("power", table.mean_power(u, swing), truth.mean_power(u, swing))):
+            if abs(found - expected) > 0.005 * scale * (swing if name == "power" else 1):
+                return False, f"u {u} V, swing {swing} V: mean {name} {found:.4g}, law {expected:.4g}"
+    return True, "mean current and power within 0.5% of the law at swings of 0.1 to 0.6 V"
+
+
+def case_diode_span_marks_sweep_ends():
+    truth = DiodeLaw(3e-10, 1.25, 6.0, VT)
+    voltage = np.arange(-0.35, 0.3501, 0.01)
+    table = DiodeTable(voltage, truth.current(voltage))
+    chain = Rectifier([table] * 32, [1.0] * 32, 0.0)
+    inside = chain.diode_span(1e-9, 0.2)
+    outside = chain.diode_span(1e-9, 0.5)
+    if not table.covers(*inside):
+        return False, f"a 0.2 V swing spans {inside[0]:.3f} to {inside[1]:.3f} V, outside a 0.35 V sweep"
+    if table.covers(*outside):
+        return False, f"a 0.5 V swing spans {outside[0]:.3f} to {outside[1]:.3f} V, inside a 0.35 V sweep"
+    return True, f"0.2 V swing inside, 0.5 V swing ({outside[0]:.2f} to {outside[1]:.2f} V) outside the sweep"
 
 
 def windows(level, slope):
