@@ -41,7 +41,9 @@ while code < 8
 end
 
 * NEAREST CODE
-* A code whose sweep never tripped keeps -1, and the search then stops.
+* A code whose sweep never tripped keeps -1, since its failed measure leaves no v_det
+* once the previous plot is destroyed, and the search then stops. Under signoff the
+* failed measure voids the run before this point.
 let vtarget = 1.0
 let code = 0
 while code < 8
