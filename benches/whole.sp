@@ -26,19 +26,26 @@ Xfix src RFIN RFX 0 dw_fixture
 * holds VSTORE at 1.0 V for the code search. For the trim search it is the ramp
 * of the threshold bench: 0 to 0.8 V in 20 us, held for 40 us, then 1 mV/us
 * to 1.4 V. It is opened to 1e15 ohm for the tone.
-* For the tone the operating point has VSTORE 100 mV below the trip, so the
-* detector starts un-tripped. 30 mV below, inside the Schmitt's hysteresis band,
-* the operating point at ss_cold landed tripped and WAKE rose as the reset ended.
-* The drive then steps VSTORE to 25 mV above the trip, with the stage nodes already on that level's distribution, because rising
-* through the trip on the tone alone takes 50 to 250 us at ss_cold. The drive
-* also holds VSTORE through the host's reset pulse, which would otherwise
-* discharge it by 80 mV.
 .param va={vstart} ta=26n vb={vstart} tb=27n vc={vstep} tc=1 vd={vstep}
 Vstore store_drive 0 pwl(0 {va} {ta} {vb} {tb} {vc} {tc} {vd})
 Rstore store_drive VSTORE {rstore}
+
+* TONE START
+* The tone starts with VSTORE at the trip + 25 mV, because rising through the trip
+* on the tone alone takes 50 to 250 us at ss_cold. The operating point is taken
+* there, with the stage nodes on that level's distribution (.ic) and the bias node
+* a settled. A step from below the trip couples into a through the oxide of Xlk
+* and lifts the bias for tens of us.
+* The comparator node c is held low in the operating point, so the detector
+* starts un-tripped. Above the trip the operating point has no such state of its
+* own, and 30 mV below it, inside the Schmitt's hysteresis band, it once landed
+* tripped at ss_cold. c is at 0 V at the start of the trim ramps anyway.
+* The switch holds VSTORE through the host's reset pulse, which would otherwise
+* discharge it by 80 mV, and opens at 36 ns.
 Vhold hold 0 pwl(0 {pdon} 35n {pdon} 36n 0)
 Shold store_drive VSTORE hold 0 store_hold
 .model store_hold sw vt=0.5 vh=0 ron=100 roff=1e15
+.ic v(xdut.xdet.c)=0
 
 * HOST
 Vdd vdd 0 {vdd}
@@ -124,41 +131,83 @@ let b0 = trim_code - 4*b2 - 2*b1
 alterparam trim2 = $&b2
 alterparam trim1 = $&b1
 alterparam trim0 = $&b0
-let vs = $vth_corner - 0.1
 let vu = $vth_corner + 0.025
-alterparam vstart = $&vs
-alterparam va = $&vs
-alterparam ta = 26n
-alterparam vb = $&vs
-alterparam tb = 27n
+set vu = "$&vu"
+alterparam vstart = $&vu
+alterparam vstage = $&vu
+alterparam va = $&vu
+alterparam vb = $&vu
 alterparam vc = $&vu
 alterparam tc = 1
 alterparam vd = $&vu
-alterparam vstage = $&vu
 alterparam rstore = 1e15
 alterparam rfon = 1
 alterparam pdon = 1
 reset
 delete all
 option abstol=1e-12 chgtol=1e-14
-save v(VSTORE) v(WAKE) v(vdd) v(PD) v(elapsed)
+save v(VSTORE) v(WAKE) v(vdd) v(PD) v(elapsed) v(xdut.xdet.a)
+save v(xdut.xrect.o1) v(xdut.xrect.o8) v(xdut.xrect.o15)
 
 * The cold code search leaves optran with gmin and source stepping off and a 2 s
 * transient start in 1 ms steps, and reset keeps them. That start cannot follow
-* the tone, and at ss_cold the 15 um rectifier needs it, so it is set back to
-* stepping and a 10 us start in 100 ns steps.
+* the tone, and it holds no .ic value, so it is set back to the default.
 optran 1 1 1 100n 10u 0
 
-* The run stops 1 us after the host has raised PD, which is 2 us after WAKE, since
-* nothing is left to see. The end values are read over its last 0.5 us.
-stop when v(elapsed) > 2
+* START AT 40 NS
+* The run pauses at 40 ns, where node values are averaged over one tone period.
+* A node more than 50 mV under its start, or node a 50 mV off its own, means that
+* the run lost its start, so the bench stops there rather than report the circuit.
+stop when time > 40n
 tran 50p 20u 0 50p
+let tperiod = 1/915e6
+let tfrom = 40n - tperiod
+set tfrom = "$&tfrom"
+let vstore_start_v = $vu
+meas tran vstore_40ns_v avg v(VSTORE) from=$tfrom to=40n
+meas tran det_bias_start_v find v(xdut.xdet.a) at=0
+meas tran det_bias_40ns_v avg v(xdut.xdet.a) from=$tfrom to=40n
+let o1_start_v = $vu*1/16
+let o8_start_v = $vu*8/16
+let o15_start_v = $vu*15/16
+meas tran o1_40ns_v avg v(xdut.xrect.o1) from=$tfrom to=40n
+meas tran o8_40ns_v avg v(xdut.xrect.o8) from=$tfrom to=40n
+meas tran o15_40ns_v avg v(xdut.xrect.o15) from=$tfrom to=40n
+print vstore_start_v vstore_40ns_v det_bias_start_v det_bias_40ns_v
+print o1_start_v o1_40ns_v o8_start_v o8_40ns_v o15_start_v o15_40ns_v
+let start_lost = 0
+if vstore_40ns_v < vstore_start_v - 0.05
+  let start_lost = 1
+end
+if o1_40ns_v < o1_start_v - 0.05
+  let start_lost = 1
+end
+if o8_40ns_v < o8_start_v - 0.05
+  let start_lost = 1
+end
+if o15_40ns_v < o15_start_v - 0.05
+  let start_lost = 1
+end
+if abs(det_bias_40ns_v - det_bias_start_v) > 0.05
+  let start_lost = 1
+end
+if start_lost > 0
+  echo "whole: the tone run left its start"
+  quit 1
+end
+
+* The run goes on to 0.5 us after the host has raised PD, which is 1.5 us after
+* WAKE, since nothing is left to see. The end values are read over its last 0.3 us.
+* Without WAKE it runs the whole 20 us.
+delete all
+stop when v(elapsed) > 1.5
+resume
 let tend = time[length(time) - 1]
-let tlast = tend - 0.5u
+let tlast = tend - 0.3u
 set tend = "$&tend"
 set tlast = "$&tlast"
-meas tran vstore_start_v find v(VSTORE) at=20n
-meas tran vstore_step_v find v(VSTORE) at=40n
+
+* WAKE AND PD
 meas tran vhost_v avg v(vdd) from=0 to=1u
 meas tran wake_reset_v find v(WAKE) at=30n
 meas tran wake_peak_v max v(WAKE) from=30n to=$tend
@@ -183,6 +232,6 @@ if wake_reset_v < 0.1*vhost_v
     end
   end
 end
-print vstore_start_v vstore_step_v t_wake_us wake_reset_v wake_peak_v wake_end_v vstore_peak_v wake_ok
+print t_wake_us wake_reset_v wake_peak_v wake_end_v vstore_peak_v wake_ok
 .endc
 .end

@@ -647,3 +647,40 @@ their start, since the chain's time constant is tens of microseconds and more. N
 (tt at -18 dBm, ff_hot at -20 and -18 dBm) and at ss_cold below -18 dBm the bench therefore
 gives no transistor figure. Not fixed: the two-start method needs a start below the knee there,
 and the cold start needs the operating point of the sensitivity bench's runs from 1.06 and 1.14 V.
+
+## Whole bench's tone start lost in the operating point
+
+After the optran fix above the whole bench still read function 0 at ss_cold. A scratch copy of
+its composed deck (code 4, trim code 5, trip 1.001 V), with the tone run cut to 100 ns and the
+stage nodes saved, showed that the tone run's operating point failed gmin and source stepping and
+fell back to the transient start, which holds no .ic value. At t = 0 o1, o8 and o15 sat at 4, 6
+and 31 mV against start values of 64, 513 and 962 mV, so the chain started empty, and the step
+from 100 mV under the trip lifted the detector's bias node a from 0.254 to 0.360 V by 40 ns. The
+start was not consistent: VSTORE was held at 0.901 V while the stage nodes, o16 included, were
+set on the distribution of the stepped level 125 mV higher, and o16 is tied to VSTORE through
+the output resistor. The same tone run alone, without the searches ahead of it in the session,
+converged by gmin stepping.
+
+The tone's operating point is now taken at the trip + 25 mV itself, with VSTORE and the stage
+nodes on that level and no step, and the comparator node c held at 0 V by .ic so that the
+detector starts un-tripped. In the copy the point converged by gmin stepping, through the
+100 ohm switch as well as through a 1 ohm hold, so the switch stays. The bench prints VSTORE,
+node a and o1, o8 and o15 at 40 ns against their start values, and stops with an error if a
+node is more than 50 mV under its start or node a has moved by 50 mV. The tone run now ends
+1.5 us after WAKE, or at 20 us without it. `signoff sim signoff/didwake.toml whole --corner C`
+on f302b67 with this change then read as follows (schematic of dw_det, dw_ls and dw_clamp, dw_rect and dw_tune extracted):
+
+| Corner | Function | WAKE | VSTORE at 40 ns (start) | Node a at 40 ns (start) | o8 at 40 ns (start) | Run time |
+|---|---|---|---|---|---|---|
+| ss_cold | 1 | 2.71 us | 1.0264 V (1.0260 V) | 0.1930 V (0.1925 V) | 513.2 mV (513.0 mV) | 7 min 15 s |
+| tt | 1 | 1.41 us | 1.0215 V (1.0217 V) | 0.1444 V (0.1444 V) | 510.3 mV (510.8 mV) | 4 min 38 s |
+| ff_hot | 1 | 0.57 us | 1.0532 V (1.0514 V) | 0.1028 V (0.1005 V) | 522.9 mV (525.7 mV) | 3 min 27 s |
+
+The 20 us run at ss_cold without WAKE had taken 31 to 36 min.
+
+The same check on scratch copies of the sens and clamp benches at ss_cold found the sens runs
+from 1.06 and 1.14 V on their start at 40 ns (VSTORE within 0.1 mV, o1, o8 and o15 within 0.6 mV,
+node a within 0.1 mV), so the sens bench is unchanged. The clamp bench's run from 0 V starts at
+0 V on every node. Its run from the knee (1.379 V at 0 dBm) starts on its values, but by 40 ns
+the tone has moved the chain off the uniform distribution (o1 from 86 to 176 mV, o15 from 1.293
+to 1.202 V) and VSTORE has fallen to 1.301 V, where it still is at 100 ns. That is not fixed here.
