@@ -684,3 +684,18 @@ node a within 0.1 mV), so the sens bench is unchanged. The clamp bench's run fro
 0 V on every node. Its run from the knee (1.379 V at 0 dBm) starts on its values, but by 40 ns
 the tone has moved the chain off the uniform distribution (o1 from 86 to 176 mV, o15 from 1.293
 to 1.202 V) and VSTORE has fallen to 1.301 V, where it still is at 100 ns. That is not fixed here.
+
+## Clamp bench's start from the knee at ss_cold
+
+The check of the whole bench's start, made on a scratch copy of the clamp bench at ss_cold
+(9a15130 with the whole bench's change, schematic of dw_det, dw_ls and dw_clamp), found the run
+from the knee at 0 dBm on its start at t = 0 (VSTORE 1.379 V, o1, o8 and o15 on the uniform
+distribution) and off it at 40 ns (VSTORE 1.301 V, o1 176 mV against 86 mV, o15 1.202 V against
+1.293 V). A second copy kept the 1 ohm hold at the knee for the first 100 ns of the tone. The
+hold then supplied 22.4 uA at 1.379 V averaged over 90 to 100 ns, o1 settled near 189 mV and
+o15 near 1.262 V, and after the release VSTORE peaked at 1.392 V and fell to 1.303 V by 300 ns.
+So the fall is the circuit's own response to the tone rather than a lost start. At ss_cold the
+0 dBm tone lifts the limiter's sink from its 10 nA at the knee to about 22 uA, and the chain
+redistributes within a few tens of ns from the no-tone distribution that it sits on before the
+tone. The bench keeps its release at 1 ns, because the stated start is the shunt idle, and a
+held start lets the tone act on the shunt first.
