@@ -1,4 +1,4 @@
-# Model predictions, made by `make model` (model/predict.py) from the model bench's runs in build/model on the work tree of 4a8481b. Every figure is the model's, except the transistor VSTORE at the run's own power.
+# Model predictions, made by `make model` (model/predict.py) from the model bench's runs in build/model on the work tree of 6ed0538. Every figure is the model's, except the transistor VSTORE at the run's own power.
 
 ## Fit and agreement
 
@@ -100,11 +100,39 @@ At the code of each run. 'outside the law' marks a power whose unloaded diode sw
 | -24 | never | never | never |
 | -22 | never | never | 74.3 us |
 | -20 | 365.8 us | never | 24.8 us |
-| -18 | 69.3 us | 921.5 us | 9.6 us |
+| -18 | 69.3 us | 921.6 us | 9.6 us |
 | -16 | outside the law | outside the law | outside the law |
 | -14 | outside the law | outside the law | outside the law |
 | -12 | outside the law | outside the law | outside the law |
 | -10 | outside the law | outside the law | outside the law |
+
+## Strong signal
+
+Settled VSTORE (V) at the code of each run, with each diode taken as its DC sweep instead of the fitted law (quasi-static cycle averages), and the detector and limiter as their DC load curve. The law's own curve is given beside it where the swings stay within its reach.
+
+| Power (dBm) | tt DC sweep | tt law | ss_cold DC sweep | ss_cold law | ff_hot DC sweep | ff_hot law |
+|---|---|---|---|---|---|---|
+| -24 | 0.742 | 0.744 | 0.530 | 0.531 | 0.934 | 0.937 |
+| -22 | 0.898 | 0.899 | 0.661 | 0.662 | 1.142 | 1.144 |
+| -20 | 1.138 | 1.138 | 0.856 | 0.857 | 1.315 | 1.315 |
+| -18 | 1.306 | 1.306 | 1.215 | 1.214 | 1.351 | 1.351 |
+| -16 | 1.320 |  | 1.361 |  | 1.361 | 1.361 |
+| -14 | 1.331 |  | 1.375 |  | 1.370 |  |
+| -12 | 1.338 |  | 1.383 |  | 1.376 |  |
+| -10 | 1.343 |  | 1.388 |  | 1.381 |  |
+| -8 | 1.347 |  | 1.391 |  | 1.386 |  |
+| -6 | 1.352 |  | 1.394 |  | 1.390 |  |
+| -4 | 1.362 |  | 1.396 |  | 1.394 |  |
+| -2 | 1.350 |  | 1.386 |  | 1.397 |  |
+| 0 | 1.379 |  | 1.400 |  | 1.401 |  |
+
+Lowest settled VSTORE from -18 to 0 dBm against the trip after trim + 25 mV (production trim on the model, below, or the middle trim code where no trim is given):
+
+| Corner | Lowest VSTORE (V) | At (dBm) | Trip + 25 mV (V) | Held above |
+|---|---|---|---|---|
+| tt | 1.306 | -18 | 1.022 | yes |
+| ss_cold | 1.215 | -18 | 1.028 | yes |
+| ff_hot | 1.351 | -18 | 1.038 | yes |
 
 ## Production trim on the model
 
