@@ -74,20 +74,38 @@ Xc3g RFX plate3 cap_cmim w=6.4u l=6.4u
 Xc3h RFX plate3 cap_cmim w=6.4u l=6.4u
 
 * GATE REFERENCE
-* The stack runs on the off current of a thin-oxide pMOS, 0.07 pA at ss_cold, 2.3 pA at
-* tt and 94 pA at ff_hot, and holds 1.02 V at tt, 1.01 V at ss_cold and 0.99 V at ff_hot.
-* Note that this holds only because process and temperature cancel at those corners. The
-* stack moves -3.4 mV/K at tt and about 95 mV from tt to ss or ff at 27 C, so the gates
-* sit near 0.85 V at ss and 70 C and at 1.05 to 1.08 V at ff and 0 C.
+* One thick-oxide pMOS drop fed by the gate tunnelling of a thin-oxide pMOS from VDD. Xlevel
+* carries about 1.2 pA at ss_cold, 11 pA at tt and 0.11 nA at ff_hot, 30 pA of it Xtrickle's
+* off current. The tunnelling never stops, so the reference has no zero-current state.
+* Xlevel's well is on VDD, and its body effect, which grows with VDD, offsets the fall of the
+* drop toward ff_hot. The reference sits at 0.543, 0.547 and 0.536 V at ss_cold, tt and ff_hot.
 * Note that the default gmin of 1 pS is of the order of this current, and the
-* operating point can then land with the stack collapsed. Benches use gmin of 1 fS.
-Xleak reference VDD VDD VDD sg13_lv_pmos w=1u l=1u
-Xstackp1 stack1 stack1 reference reference sg13_hv_pmos w=5u l=1u
-Xstackp2 stack2 stack2 stack1 stack1 sg13_hv_pmos w=5u l=1u
-Xstackp3 stack3 stack3 stack2 stack2 sg13_hv_pmos w=5u l=1u
-Xstackp4 stack4 stack4 stack3 stack3 sg13_hv_pmos w=5u l=1u
-Xstackn1 stack4 stack4 stack5 VSS sg13_hv_nmos w=5u l=1u
-Xstackn2 stack5 stack5 VSS VSS sg13_hv_nmos w=5u l=1u
+* operating point can then land with the reference collapsed. Benches use gmin of 1 fS.
+Xtunnel VDD reference VDD VDD sg13_lv_pmos w=1.2u l=1.2u    ; 1.44 um2 of oxide
+Xtrickle reference VDD VDD VDD sg13_lv_pmos w=0.15u l=1u    ; off current, lifts the level 9 mV at ff_hot only
+Xlevel VSS VSS reference VDD sg13_hv_pmos w=4u l=1u
+
+* START-UP
+* The loop bias comes from the supply, so with the supply at 0 V nothing pulls pass_gate
+* down. Xstart holds it low until the supply passes the threshold of Xsense_n.
+Xsense_p start supply VDD VDD sg13_hv_pmos w=0.3u l=12u     ; long, 19 pA at ff_hot with the supply up
+Xsense_n start supply VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+Xstart pass_gate start VSS VSS sg13_hv_nmos w=0.3u l=1u
+
+* SOFT LANDING
+* pass_gate is left near 0 V by the start-up, and at ss_cold the loop's few pA lift it far
+* too slowly to stop the supply at its level. While window is high, Xdamp ties pass_gate to
+* the supply, so the rising supply closes Xpass by itself. window is coupled up as VDD rises
+* and decays through the tunnelling of Xwindow_leak, so Xdamp_switch fades out over more than
+* 10 ms.
+* Xwindow_rest and Xdamp_rest, both off, only give window and damp a DC path, which the
+* operating point needs.
+Xwindow_cap VDD window VDD VDD sg13_hv_pmos w=8u l=1u       ; gate cap, larger than the wire load on window
+Xwindow_leak VSS window VSS VSS sg13_lv_nmos w=0.3u l=0.3u
+Xwindow_rest window VSS VSS VSS sg13_hv_nmos w=0.3u l=1u
+Xdamp supply damp cap_cmim w=10u l=10u
+Xdamp_switch damp window pass_gate VSS sg13_lv_nmos w=1u l=0.13u
+Xdamp_rest damp VSS pass_gate VSS sg13_hv_nmos w=0.3u l=1u
 
 * LOOP BIAS
 * The loop is biased by the gate tunnelling of a thin-oxide dummy on the supply, 22 pA
@@ -98,14 +116,14 @@ Xbias bias bias VSS VSS sg13_lv_nmos w=1u l=12u
 Xsink pass_gate bias VSS VSS sg13_lv_nmos w=0.3u l=12u
 
 * GATE DRIVE
-* Flipped follower: the supply sits one source-gate drop of Xfollow above stack3, the
-* drop sized with the stack so that the supply lands at 0.99 to 1.02 V at every corner.
+* Flipped follower: the supply sits one source-gate drop of Xfollow above the reference,
+* at 1.000 to 1.012 V at every corner.
 * Xpass is weak so that its leakage at ff_hot, with its gate held near the supply,
 * stays under the sink current. Pulled low it still gives microamps at ss_cold.
 * The reservoir supplies the charge of newly selected gates, since the loop slews on its
 * pA to nA bias. All four switching on at once dip the supply by about 40 mV, and the loop
 * brings it back over tens of us at tt and ff_hot and a few hundred us at ss_cold.
-Xfollow pass_gate stack3 supply supply sg13_hv_pmos w=0.3u l=5u
+Xfollow pass_gate reference supply supply sg13_hv_pmos w=0.3u l=5u
 Xpass supply pass_gate VDD VDD sg13_hv_pmos w=0.15u l=8u
 Xreservoir supply VSS cap_cmim w=82u l=82u
 .ends dw_tune

@@ -91,13 +91,16 @@ TRACK_PITCH = 0.9
 TRACK_WIDTH = 0.4
 # Two empty tracks (names starting "gap") keep each pair of plate tracks apart: at one pitch
 # plate0 and plate1 coupled by 1.9 fF in extraction, with the gaps 0.5 fF.
-UPPER_NETS = ["VSS", "VDD", "supply", "plate0", "gap01a", "gap01b", "plate1", "gap12a", "gap12b",
-              "plate2", "gap23a", "gap23b", "plate3",
-              "drive0", "drive1", "drive2", "drive3", "off0", "off1", "off2", "off3",
-              "reference", "stack1", "stack2", "stack3", "stack4", "stack5", "bias", "pass_gate"]
-LOWER_NETS = ["TUNE0", "TUNE1", "TUNE2", "TUNE3", "gate0", "gate1", "gate2", "gate3",
-              "off0", "off1", "off2", "off3", "VDD", "supply", "bias", "pass_gate",
-              "stack1", "stack2", "stack3", "stack4", "stack5"]
+# pass_gate takes tracks next to the row, and reference sits between quiet tracks: both run on
+# pA at ss_cold, and wire on pass_gate slowed the loop's recovery from TUNE edges. VSS, supply
+# and the plate tracks keep their places, since moving them changed the bank at RF.
+UPPER_NETS = ["VSS", "pass_gate", "supply",
+              "plate0", "gap01a", "gap01b", "plate1", "gap12a", "gap12b", "plate2", "gap23a", "gap23b",
+              "plate3", "drive0", "drive1", "drive2", "drive3", "off0", "off1", "off2", "off3",
+              "VDD", "reference", "bias", "start", "window", "damp"]
+LOWER_NETS = ["pass_gate", "start", "window", "VDD", "reference",
+              "TUNE0", "TUNE1", "TUNE2", "TUNE3", "gate0", "gate1", "gate2", "gate3",
+              "off0", "off1", "off2", "off3", "VSS", "supply", "bias"]
 ROW_TOP = 9.5
 UPPER_BASE = ROW_TOP + 1.5
 LOWER_BASE = -2.0
@@ -210,17 +213,22 @@ for bit in range(4):
     x = mos("pmosHV", thin, x, "supply", f"drive{bit}", f"off{bit}", "VDD")
     x = mos("nmosHV", thin, x, "VSS", f"drive{bit}", f"off{bit}", "VSS")
 
-# Gate reference, loop bias and drive
-x = mos("pmos", {"w": "1u", "l": "1u"}, x, "VDD", "reference", "VDD", "VDD")
-stack = ["reference", "stack1", "stack2", "stack3", "stack4"]
-for step in range(4):
-    x = mos("pmosHV", {"w": "5u", "l": "1u"}, x, stack[step], stack[step + 1], stack[step + 1], stack[step])
-x = mos("nmosHV", {"w": "5u", "l": "1u"}, x, "stack5", "stack4", "stack4", "VSS")
-x = mos("nmosHV", {"w": "5u", "l": "1u"}, x, "VSS", "stack5", "stack5", "VSS")
+# Gate reference, loop bias, start-up, soft landing and drive
+x = mos("pmos", {"w": "1.2u", "l": "1.2u"}, x, "VDD", "VDD", "reference", "VDD")
+x = mos("pmos", {"w": "0.15u", "l": "1u"}, x, "VDD", "reference", "VDD", "VDD")
+x = mos("pmosHV", {"w": "4u", "l": "1u"}, x, "reference", "VSS", "VSS", "VDD")
 x = mos("nmos", {"w": "0.7u", "l": "1u"}, x, "bias", "bias", "supply", "VSS")
 x = mos("nmos", {"w": "1u", "l": "12u"}, x, "VSS", "bias", "bias", "VSS")
+x = mos("pmosHV", {"w": "8u", "l": "1u"}, x, "VDD", "VDD", "window", "VDD")
+x = mos("nmos", {"w": "0.3u", "l": "0.3u"}, x, "VSS", "VSS", "window", "VSS")
+x = mos("nmosHV", {"w": "0.3u", "l": "1u"}, x, "VSS", "window", "VSS", "VSS")
+x = mos("pmosHV", {"w": "0.3u", "l": "12u"}, x, "VDD", "start", "supply", "VDD")
+x = mos("nmosHV", {"w": "0.3u", "l": "0.45u"}, x, "VSS", "start", "supply", "VSS")
 x = mos("nmos", {"w": "0.3u", "l": "12u"}, x, "VSS", "pass_gate", "bias", "VSS")
-x = mos("pmosHV", {"w": "0.3u", "l": "5u"}, x, "supply", "pass_gate", "stack3", "supply")
+x = mos("nmosHV", {"w": "0.3u", "l": "1u"}, x, "VSS", "pass_gate", "start", "VSS")
+x = mos("nmos", {"w": "1u", "l": "0.13u"}, x, "pass_gate", "damp", "window", "VSS")
+x = mos("nmosHV", {"w": "0.3u", "l": "1u"}, x, "pass_gate", "damp", "VSS", "VSS")
+x = mos("pmosHV", {"w": "0.3u", "l": "5u"}, x, "supply", "pass_gate", "reference", "supply")
 x = mos("pmosHV", {"w": "0.15u", "l": "8u"}, x, "VDD", "supply", "pass_gate", "VDD")
 
 # CAPACITORS
@@ -315,13 +323,28 @@ for half in range(2):
     via4_array(island_x, ry - 2.1, 3, 1)
     descend("supply", island_x, ry - 1.9)
 
+# Soft-landing cap beside the reservoir, drawn the same way
+damp_size = 10.0
+dx = reservoir_x + 2 * (reservoir_size + 3.0)
+dy = array_y + 2.0
+pcell("cmim", {"w": f"{damp_size}u", "l": f"{damp_size}u"}, dx, dy)
+via4_array(dx + 1.5, dy + 0.5, 2, 2)
+descend("damp", dx + 1.5, dy + 0.8)
+rect("topmetal1", dx, dy - 3.2, dx + damp_size, dy + 2.0)
+rect("metal5", dx + 1.0, dy - 2.8, dx + damp_size - 1.0, dy - 1.4)
+topvia1_array(dx + 5.0, dy - 2.1, 5)
+via4_array(dx + 5.0, dy - 2.1, 3, 1)
+descend("supply", dx + 5.0, dy - 1.9)
+
 # TRACKS AND JOINS
 # Each riser keeps clear of the Metal4 already drawn.
 risers = list(descents)
 joined = [net for net in UPPER_NETS if net in LOWER_NETS]
 for net in joined:
     bottom, summit = lower_y[net] - 0.15, upper_y[net] + 0.15
-    x = min(upper_x[net] + lower_x[net]) - 0.6
+    # VDD and VSS rise beside their few lower pins, away from the switches and their plates
+    pins = lower_x[net] if net in ("VDD", "VSS") else upper_x[net] + lower_x[net]
+    x = min(pins) - 0.6
     while any(abs(x - other) < 0.9 and bottom < high and low < summit for other, low, high in risers):
         x -= 0.9
     risers.append((x, bottom, summit))
@@ -337,7 +360,8 @@ for tracks, heights in ((upper_x, upper_y), (lower_x, lower_y)):
     for net, xs in tracks.items():
         if not xs:
             continue
-        start = left_edge if net in ports else min(xs) - 0.3
+        edge = net in ports and not (tracks is lower_x and net in ("VDD", "VSS"))
+        start = left_edge if edge else min(xs) - 0.3
         rect("metal3", start, heights[net] - TRACK_WIDTH / 2, max(xs) + 0.3, heights[net] + TRACK_WIDTH / 2)
 for net in ("TUNE0", "TUNE1", "TUNE2", "TUNE3"):
     label("metal3", net, left_edge + 0.3, lower_y[net])

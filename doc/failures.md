@@ -699,3 +699,69 @@ So the fall is the circuit's own response to the tone rather than a lost start. 
 redistributes within a few tens of ns from the no-tone distribution that it sits on before the
 tone. The bench keeps its release at 1 ns, because the stated start is the shunt idle, and a
 held start lets the tone act on the shunt first.
+
+## Gate reference too slow to start
+
+The first reference was a stack of six diode-connected thick-oxide devices run on the off
+current of a thin-oxide pMOS, 0.07 pA at ss_cold. With VDD ramped from 0 V the MSB gate reached
+0.9 V 9.3 ms after the ramp at tt and stood at 0.57 V after 20 ms at ss_cold (design review,
+R27). Each stack node carries about 15 fF of wire in the extraction and more of its 5 by 1 um
+devices, so at ss_cold the last 50 mV alone take milliseconds whether the nodes are kicked from
+above or from below, and a wider leak device needs wider stack devices for the same level, which
+adds capacitance in proportion. The host budget allows the stack no more current at ff_hot. The
+reference is now one thick-oxide pMOS drop fed by gate tunnelling from VDD, which spreads about
+90 times across the corners against 1,400 times for the off current, so it gets 1.2 pA at
+ss_cold for 0.1 nA at ff_hot.
+
+## Level of the tunnelling reference
+
+- With the level device's well on its source, the reference fell 67 mV from ss_cold to ff_hot
+  (0.424, 0.400 and 0.357 V for 0.3 by 5 um). With the well on VDD the body effect grows with
+  VDD and the fall turns into a rise; a 4 by 1 um device holds 0.543 to 0.536 V.
+- A dw_det-style bias, with the tunnelling device's gate near VSS and a pMOS mirror into the
+  reference, gave 0.05 pA at ss_cold from 0.18 um2 of oxide, too little to help. It was dropped.
+
+## Drive loop held off while VDD rises
+
+The loop's bias is the tunnelling from the supply, so with the supply at 0 V nothing pulls
+pass_gate down, and pass_gate rode up with VDD on Xpass's gate capacitance. At ss_cold the
+gates stayed at 1 mV for more than 1 ms (schematic, scratch deck). A 4 um MIM from pass_gate to
+VSS kept it low while VDD rose, but it slowed the loop, and the supply overshot to 1.077 V and
+was still 58 mV low after 3 ms. It was replaced by Xstart, held on by an inverter on the supply
+until the supply passes about 0.55 V.
+
+## Overshoot and ringing after the start-up
+
+With the start-up alone (extracted, scratch copies of the tune_drive deck, 6 ms at ss_cold) the
+MSB gate came within 50 mV after 3.07 ms at ss_cold, 631 us at tt and 72 us at ff_hot. Xstart
+leaves pass_gate near 0 V, the loop's 7 pA at ss_cold lift it at about 0.8 mV/us, and the supply
+overshot to 1.077 V, fell to 0.958 V at 3 ms and rang for several ms. With the reference
+replaced by a fixed source the ringing stayed, so it is the loop's own slew. Tried:
+
+- A second diode under Xsense_n, so that the release comes near 0.95 V: 949 us, with the ring
+  still reaching 0.962 V.
+- A diode clamp under Xstart, so that pass_gate stops near 0.3 V: the supply rose slowly, and
+  pass_gate still fell to 0.12 to 0.17 V after the release, 3.5 ms.
+- A fixed cap from the supply to pass_gate: 7 um damped the ring (318 us) but held the TUNE edges
+  at ss_cold down, with the MSB gate at 0.938 V 10 us after the last edge.
+- A second, faster follower with its own charger and a timed bias: the operating point then
+  latched with the charger on and the gates at 0.68 V at ss_cold.
+
+The cap now sits behind Xdamp_switch, which a decaying window node holds on for the first
+milliseconds, so the TUNE edges see the loop as before.
+
+## Start-up drawn
+
+- In the first drawing pass_gate coupled to reference by 4.1 fF, and in the second it carried
+  24 fF of wire against 14 fF in the earlier bank. At ss_cold the supply then recovered from the
+  first TUNE edge too slowly, and the MSB gate read 0.943 and 0.947 V 10 us after the last edge
+  (extracted tune_drive at ss_cold). pass_gate and reference now run on the tracks next to the
+  device row, and the devices on pass_gate sit side by side.
+- window first had about 12 fF of wire against a 3 um gate cap to VDD, so it rose to only half
+  of VDD and the switch barely conducted (peak 1.073 V at ss_cold). The gate cap is 8 um now.
+- window and damp first had no DC path, and the tune bench's operating point at code 7 at ff_hot
+  came out with the supply at -23 V. Two off devices now give them one.
+- The first drawings moved VSS up by one track and the plate tracks by two. The plates gained
+  5.2 fF to VSS in the extraction, code 0 gained 3.4 fF, and sensitivity at ss_cold fell from 1.113 to 1.0997 V, under its 1.1 V (`signoff sim
+  signoff/didwake.toml sens --corner ss_cold`, against the same run on a copy with the earlier
+  bank). VSS, supply and the plate tracks now keep their places.
