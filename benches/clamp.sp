@@ -1,4 +1,4 @@
-didwake limiter: storage node under a {pin_dbm} dBm tone, from 0 V and from the knee
+didwake limiter: storage node under a {pin_dbm} dBm tone, from 0 V, from the knee and after PD
 .include ip/didwake.spice
 .include benches/fixture.spice
 
@@ -11,6 +11,7 @@ didwake limiter: storage node under a {pin_dbm} dBm tone, from 0 V and from the 
 .param sweep=0
 .param rfon=0
 .param pdpulse=0
+.param pdlen=20n
 
 * RF SOURCE
 * 50 ohm source in the fixture, 20 ns envelope edge. Vac carries the AC stimulus
@@ -22,9 +23,10 @@ Xfix src RFIN RFX 0 dw_fixture
 * HOST
 * TRIM at the middle code 4, TUNE from the code search. The level shifter's latch
 * has no unique DC state, so the host clears it with PD for the first 20 ns of each
-* transient. PD also closes the detune switch, so it stays low for the code search.
+* transient (pdlen, 200 ns in the PD release). PD also closes the detune switch, so
+* it stays low for the code search.
 Vdd vdd 0 {vdd}
-Vpd pd_drive 0 pwl(0 {vdd*pdpulse} 20n {vdd*pdpulse} 21n 0)
+Vpd pd_drive 0 pwl(0 {vdd*pdpulse} {pdlen} {vdd*pdpulse} {pdlen + 1n} 0)
 Rpd pd_drive PD 1k
 Vtune3 tune3_drive 0 {tune3*vdd}
 Rtune3 tune3_drive TUNE3 1k
@@ -75,11 +77,26 @@ Rsearch knee_drive VSTORE {rsearch}
 * TUNING CODE
 .include benches/nearest_code.spice
 
-.save v(VSTORE) v(knee_drive) v(RFX) v(WAKE) v(vdd) v(xdut.xrect.a1) v(xdut.xrect.o1) v(xdut.xrect.a16)
-+ v(xdut.xrect.o15) v(xdut.xrect.o16) i(Vknee)
+* DEVICE NODES
+* The terminals of every thin-oxide MOS of dw_clamp and of the rectifier's first
+* and last stage are saved, with a named ground for the VSS terminals.
+Vgnd gnd_ref 0 0
+.save v(VSTORE) v(knee_drive) v(RFX) v(WAKE) v(vdd) v(PD) v(gnd_ref) v(xdut.lim)
++ v(xdut.xrect.a1) v(xdut.xrect.o1) v(xdut.xrect.a16) v(xdut.xrect.o15) v(xdut.xrect.o16) i(Vknee)
++ v(xdut.xclamp.r) v(xdut.xclamp.sp) v(xdut.xclamp.g) v(xdut.xclamp.a) v(xdut.xclamp.dt)
++ v(xdut.xclamp.k1) v(xdut.xclamp.k2) v(xdut.xclamp.k3) v(xdut.xclamp.k4) v(xdut.xclamp.k5)
++ v(xdut.xclamp.k6) v(xdut.xclamp.k7) v(xdut.xclamp.k8) v(xdut.xclamp.k9) v(xdut.xclamp.k10)
 
 .control
 set num_threads=1
+
+* THIN-OXIDE DEVICES
+* Drain, gate and source of each device, in the order of the names. Every run
+* appends each device's largest |Vgs|, |Vgd| or |Vds| to its own list.
+set devices = ( xf xfl xrc xpd xd1 xd2 xd3 xd4 xd5 xd6 xd7 xd8 xd9 xd10 xd11 xlk xna xnr xdt xd1a xd1b xd16a xd16b )
+set drains = ( vstore xdut.xclamp.r gnd_ref xdut.xclamp.sp xdut.xclamp.g xdut.xclamp.k1 xdut.xclamp.k2 xdut.xclamp.k3 xdut.xclamp.k4 xdut.xclamp.k5 xdut.xclamp.k6 xdut.xclamp.k7 xdut.xclamp.k8 xdut.xclamp.k9 xdut.xclamp.k10 vstore xdut.xclamp.a xdut.xclamp.g xdut.xclamp.dt gnd_ref xdut.xrect.a1 xdut.xrect.o15 xdut.xrect.a16 )
+set gates = ( xdut.lim gnd_ref xdut.lim xdut.xclamp.sp xdut.xclamp.g xdut.xclamp.k1 xdut.xclamp.k2 xdut.xclamp.k3 xdut.xclamp.k4 xdut.xclamp.k5 xdut.xclamp.k6 xdut.xclamp.k7 xdut.xclamp.k8 xdut.xclamp.k9 xdut.xclamp.k10 xdut.xclamp.a xdut.xclamp.a xdut.xclamp.a pd gnd_ref xdut.xrect.a1 xdut.xrect.o15 xdut.xrect.a16 )
+set sources = ( xdut.xclamp.r gnd_ref xdut.xclamp.r vstore xdut.xclamp.k1 xdut.xclamp.k2 xdut.xclamp.k3 xdut.xclamp.k4 xdut.xclamp.k5 xdut.xclamp.k6 xdut.xclamp.k7 xdut.xclamp.k8 xdut.xclamp.k9 xdut.xclamp.k10 gnd_ref vstore gnd_ref gnd_ref gnd_ref xdut.xrect.a1 xdut.xrect.o1 xdut.xrect.a16 xdut.xrect.o16 )
 
 * KNEE
 * The knee is where the limiter sinks 10 nA above the load at 1.15 V. The load is
@@ -146,17 +163,26 @@ print vend_zero wake_reset_v wake_end_v t_wake_zero_us
 set wake_ok = "$&wake_ok"
 meas tran rfx_zero max v(RFX)
 meas tran rfx_zero_min min v(RFX)
-let dev_zero = vecmax(abs(v(RFX) - v(xdut.xrect.a1)))
-let dev_zero = max(dev_zero, vecmax(abs(v(RFX) - v(xdut.xrect.a16))))
-let dev_zero = max(dev_zero, vecmax(abs(v(xdut.xrect.a1) - v(xdut.xrect.o1))))
-let dev_zero = max(dev_zero, vecmax(abs(v(xdut.xrect.a1))))
-let dev_zero = max(dev_zero, vecmax(abs(v(xdut.xrect.a16) - v(xdut.xrect.o15))))
-let dev_zero = max(dev_zero, vecmax(abs(v(xdut.xrect.a16) - v(xdut.xrect.o16))))
-let dev_zero = max(dev_zero, vecmax(abs(v(RFX) - v(VSTORE))))
+meas tran gate_zero max v(xdut.xclamp.g)
+set stress = ( )
+set dlist = ( $drains )
+set glist = ( $gates )
+set slist = ( $sources )
+foreach dev $devices
+  set dnode = $dlist[1]
+  set gnode = $glist[1]
+  set snode = $slist[1]
+  shift dlist
+  shift glist
+  shift slist
+  let vox = max(max(vecmax(abs(v($gnode) - v($snode))), vecmax(abs(v($gnode) - v($dnode)))), vecmax(abs(v($dnode) - v($snode))))
+  set stress = ( $stress $&vox )
+end
+set stress_zero = ( $stress )
 set vmax_zero = "$&vmax_zero"
 set rfx_zero = "$&rfx_zero"
 set rfx_zero_min = "$&rfx_zero_min"
-set dev_zero = "$&dev_zero"
+set gate_zero = "$&gate_zero"
 destroy
 
 * FROM THE KNEE
@@ -172,20 +198,97 @@ meas tran vtop_knee max v(VSTORE) from=1u to=2u
 meas tran vbot_knee min v(VSTORE) from=1u to=2u
 meas tran rfx_knee max v(RFX)
 meas tran rfx_knee_min min v(RFX)
-let dev_knee = vecmax(abs(v(RFX) - v(xdut.xrect.a1)))
-let dev_knee = max(dev_knee, vecmax(abs(v(RFX) - v(xdut.xrect.a16))))
-let dev_knee = max(dev_knee, vecmax(abs(v(xdut.xrect.a1) - v(xdut.xrect.o1))))
-let dev_knee = max(dev_knee, vecmax(abs(v(xdut.xrect.a1))))
-let dev_knee = max(dev_knee, vecmax(abs(v(xdut.xrect.a16) - v(xdut.xrect.o15))))
-let dev_knee = max(dev_knee, vecmax(abs(v(xdut.xrect.a16) - v(xdut.xrect.o16))))
-let dev_knee = max(dev_knee, vecmax(abs(v(RFX) - v(VSTORE))))
+meas tran gate_knee max v(xdut.xclamp.g)
+set stress = ( )
+set dlist = ( $drains )
+set glist = ( $gates )
+set slist = ( $sources )
+foreach dev $devices
+  set dnode = $dlist[1]
+  set gnode = $glist[1]
+  set snode = $slist[1]
+  shift dlist
+  shift glist
+  shift slist
+  let vox = max(max(vecmax(abs(v($gnode) - v($snode))), vecmax(abs(v($gnode) - v($dnode)))), vecmax(abs(v($dnode) - v($snode))))
+  set stress = ( $stress $&vox )
+end
+set stress_knee = ( $stress )
+let vstore_pp_mv = (vtop_knee - vbot_knee)*1000
+set vstore_pp_mv = "$&vstore_pp_mv"
+set vmax_knee = "$&vmax_knee"
+set rfx_knee = "$&rfx_knee"
+set rfx_knee_min = "$&rfx_knee_min"
+set gate_knee = "$&gate_knee"
+destroy
+
+* PD RELEASE
+* The host holds PD for 200 ns with the tone already on, so the input is detuned
+* and WAKE cleared, from VSTORE at 0.9 V, under the trip at every corner, with the
+* stage nodes on its distribution. WAKE must rise after the release. A start at
+* 0.6 V had no operating point at ss_cold.
+alterparam hold = 1
+alterparam keep = 0
+alterparam vknee = 0.9
+alterparam vstart = 0.9
+alterparam vstage = 0.9
+alterparam pdlen = 200n
+reset
+tran 50p 1.2u 0 50p
+meas tran vmax_pd max v(VSTORE) from=1n
+meas tran wake_pd_v find v(WAKE) at=190n
+meas tran wake_pd_end_v avg v(WAKE) from=1.1u to=1.2u
+meas tran rfx_pd max v(RFX)
+meas tran rfx_pd_min min v(RFX)
+meas tran gate_pd max v(xdut.xclamp.g)
+let wake_pd_ok = 0
+if wake_pd_v < 0.1*$vhost
+  if wake_pd_end_v > 0.9*$vhost
+    let wake_pd_ok = 1
+  end
+end
+let twake = -1
+let wake_level = 0.9*$vhost
+meas tran twake when v(WAKE)=wake_level rise=1 from=200n
+let t_wake_pd_us = -1
+if twake > 0
+  let t_wake_pd_us = (twake - 200n)*1e6
+end
+print vmax_pd wake_pd_v wake_pd_end_v t_wake_pd_us
+set stress = ( )
+set dlist = ( $drains )
+set glist = ( $gates )
+set slist = ( $sources )
+foreach dev $devices
+  set dnode = $dlist[1]
+  set gnode = $glist[1]
+  set snode = $slist[1]
+  shift dlist
+  shift glist
+  shift slist
+  let vox = max(max(vecmax(abs(v($gnode) - v($snode))), vecmax(abs(v($gnode) - v($dnode)))), vecmax(abs(v($dnode) - v($snode))))
+  set stress = ( $stress $&vox )
+end
+set stress_pd = ( $stress )
 
 * FIGURES
-let vstore_max_v = max($vmax_zero, vmax_knee)
-let vstore_pp_mv = (vtop_knee - vbot_knee)*1000
-let rfx_peak_v = max(max($rfx_zero, -$rfx_zero_min), max(rfx_knee, -rfx_knee_min))
-let vdev_max_v = max($dev_zero, dev_knee)
+let vstore_max_v = max(max($vmax_zero, $vmax_knee), vmax_pd)
+let vstore_pp_mv = $vstore_pp_mv
+let rfx_peak_v = max(max(max($rfx_zero, -$rfx_zero_min), max($rfx_knee, -$rfx_knee_min)), max(rfx_pd, -rfx_pd_min))
+let gate_max_v = max(max($gate_zero, $gate_knee), gate_pd)
 let wake_ok = $wake_ok
-print vstore_max_v vstore_pp_mv rfx_peak_v vdev_max_v wake_ok
+let vox_max_v = 0
+set list_zero = ( $stress_zero )
+set list_knee = ( $stress_knee )
+set list_pd = ( $stress_pd )
+foreach dev $devices
+  let vox = max(max($list_zero[1], $list_knee[1]), $list_pd[1])
+  shift list_zero
+  shift list_knee
+  shift list_pd
+  echo "vox_{$dev}_v = $&vox"
+  let vox_max_v = max(vox_max_v, vox)
+end
+print vstore_max_v vstore_pp_mv rfx_peak_v gate_max_v vox_max_v wake_ok wake_pd_ok
 .endc
 .end

@@ -765,3 +765,55 @@ milliseconds, so the TUNE edges see the loop as before.
   5.2 fF to VSS in the extraction, code 0 gained 3.4 fF, and sensitivity at ss_cold fell from 1.113 to 1.0997 V, under its 1.1 V (`signoff sim
   signoff/didwake.toml sens --corner ss_cold`, against the same run on a copy with the earlier
   bank). VSS, supply and the plate tracks now keep their places.
+
+## Fast assist of the limiter from the tone
+A fast assist in dw_clamp was to hold VSTORE under 1.45 V when the 0 dBm tone arrives with VSTORE
+at the knee and the shunt idle, taking its current from the tone and coupling into the shunt gate g
+through a capacitor. None of the circuits below met the row, and none was taken; dw_clamp is
+unchanged. Each attempt was run on scratch decks and never in CI: block decks (dw_clamp, dw_det and
+dw_ls with VSTORE on 1.52 pF fed from 3 V behind 200 kohm and RFX an ideal 915 MHz sine of 0.7 V
+peak), then the knee run alone, cut from the clamp bench's composed deck at ff_hot (code 7, knee
+1.2291 V, gear at 50 ps, 0.4 us unless stated), whose peak the bench itself reads as 1.970 V.
+
+The knee run gave the figures that the plan had estimated. Once the tone is in, VSTORE rises 6.5
+V/us there (1.225 V at 30 ns, 1.549 V at 80 ns), not 3.6 V/us, after the bench's first 20 ns of PD
+have taken it from 1.211 to 1.147 V. RFX peaks at 0.60 to 0.63 V, and the bottom plate of the
+detune cap (dt) swings from -0.3 to 0.85 to 1.1 V. g sits at 0.02 V at the knee at ff_hot, 0.36 V
+at tt and 0.84 V at ss_cold. At ff_hot a g of 0.59 V left VSTORE near 1.7 V and one of 0.60 V
+pulled it down, so the shunt takes the rectifier's current between the two. The attempts:
+- Kick at the tone's arrival. A doubler on dt (a thick-oxide diode to VB), a NAND of DET and sp on
+  VB, and a switch from VB to an 8 um square cap on g. VB reached only 0.49 to 0.61 V, with the
+  body effect on the diode, and took hundreds of ns. Block decks: 1.753 V at ff_hot, 1.688 V at tt.
+  With a thin-oxide diode in its own p-well and thin-oxide logic, VB rose faster, and the same kick
+  pulled VSTORE at tt down to 0.80 V within 0.8 us while ff_hot still peaked at 1.53 V, because the
+  kick adds the same step to a g of 0.36 V at tt and 0.02 V at ff_hot. On the knee run, a 24 um
+  square cap straight from VB (8 um diode) held the peak to 1.428 V, but g then stayed at 0.60 V
+  and VSTORE fell to 0.962 V by 2 us, below the trip. A step on g has to land within about 10 mV of
+  the level that takes the rectifier's current (the shunt moves a decade per 85 mV at 70 C), and a
+  large cap leaves Xcc almost no share of g to correct it.
+- Rate pump. A cap from sp into a pre-biased diode, mirrored with a gain of 16 into a pMOS on VB
+  that drives a 12 to 14 um square cap on g, enabled by DET, so that g is pumped only while VSTORE
+  rises and stops where the shunt takes the current. The block decks read 1.47 V at ff_hot and 1.56
+  V at tt, with g creeping on after the peak because the pump's output stayed partly on. On the
+  knee run it read 1.761 V: a one-stage rail from dt gives 0.45 V within 10 ns but only 0.6 V after
+  200 ns, a two-stage rail reached 0.85 V after 100 to 400 ns on the block decks and 0.68 V on the
+  knee run, and the pump needs VB above the 0.6 V that g must reach.
+- Rate-switched pass. The same detector opening a pMOS from a one-stage VB onto a 16 or 24 um
+  square cap on g: 1.743 and 1.634 V on the knee run, since g can't go above VB. The diode's p-well
+  was on VB, and its junction to dt discharged VB on every negative half-cycle, which held every
+  one-stage VB near 0.5 to 0.6 V. With the well on dt instead (4 um diode, 24 um square cap) the
+  knee run read 1.408 V at ff_hot, but 1.548 V at tt (code 6, knee 1.3192 V), where VSTORE then
+  settled at 1.23 V. The ff_hot figure came from the switch's gate starting low as VB rose, so the
+  switch closed at the tone's arrival whatever the rate: with a 3 um square cap that starts the
+  gate at VB, ff_hot read 1.504 V and tt 1.653 V, and with two inverters that sharpened the switch
+  the tt run pulled VSTORE down to 0.13 V while g stayed at 0.8 V.
+- Detune. A 10 um switch from dt to VSS with its gate on VB (0.38 V): RFX fell only from 0.63 to
+  0.58 V, and the knee run read 1.927 V.
+
+Cause: at 0 dBm the tone lifts VSTORE by the 0.22 V of headroom at ff_hot (0.13 V at tt) in 20 to
+35 ns. A rail made from 0.6 to 0.7 V of RFX reaches the level that g needs only after 30 to 100 ns,
+and a step fast enough to beat the rise lands g too high at tt, where g already sits at 0.36 V, so
+the store is pulled down, while a detector of the rise that waits for it is too slow. Not fixed:
+strong_signal and limiter_stability stay in signoff/pending. The host supply, which is present
+while the macro is armed, would give a rail that is there before the tone, but the plan asks for
+the tone's own current, so it was not tried.
