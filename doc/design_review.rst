@@ -47,8 +47,9 @@ column names the bench or run of this project that covers the finding today.
      - A shunt on VSTORE whose sink rises directly with VSTORE, sized for 40 uA at 1.45 V, with no
        node slewing at nA currents. The storage cap is the dominant pole. PD detune stays a
        separate switch.
-     - ``clamp`` bench from VSTORE at 0 V and from the knee at every corner, printing the RFX peak
-       and the largest device voltage (strong_signal, limiter_stability).
+     - ``clamp`` bench from VSTORE at 0 V, from the knee and after a PD release at every corner,
+       printing the RFX peak and the largest voltage across each thin-oxide device
+       (strong_signal, limiter_stability, thin_oxide_strong_signal).
    * - F5
      - Above about -22 dBm VSTORE sits on the limiter knee, so a Bessel-law model with no limiter
        reads 45 to 175% high at -20 dBm.
@@ -230,3 +231,93 @@ that covers each finding today, and says where nothing does yet.
        asserted. A third ``startup`` run ramps VDD with PD low and prints WAKE at 25 us
        (wake_powerup_v); no row holds it, and at tt it read 55 nV (`signoff sim
        signoff/didwake.toml startup --corner tt`).
+
+Review of the corners and the drawn core
+----------------------------------------
+
+The corners were closed on the schematic and dw_rect and dw_tune were drawn before this review.
+It found the faults below in the figures of that circuit. The fast assist of R18 was not
+achieved, so R22 to R26, which review that assist, are covered only as far as the limiter
+without it goes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R18
+     - From the knee at 0 dBm VSTORE peaks at 1.823 V at tt and 1.970 V at ff_hot, because the
+       idle shunt needs about 0.3 V more gate than the sense and the coupling cap can give it
+       within the rise.
+     - serious
+     - A fast assist whose current comes from the tone, with the DC loop kept.
+     - ``clamp`` from the knee, from 0 V and after a PD release at every corner
+       (strong_signal, limiter_stability). Not fixed: four assist circuits were tried on block
+       decks and on the clamp bench (Design failures, "Fast assist of the limiter from the
+       tone"), none met the row, and none is in the circuit. Both rows stay pending.
+   * - R19
+     - The whole run at ss_cold started from a transient operating point with the rectifier's
+       chain empty, so VSTORE fell from 1.027 to 0.764 V and WAKE never rose.
+     - serious
+     - A start that holds, on the stage nodes' distribution, and a printed start.
+     - ``whole`` at every corner (function). The tone starts at the trip + 25 mV on its own
+       operating point with the detector held un-tripped, prints VSTORE, node a, o1, o8 and o15
+       at 40 ns against their start values, and stops if a node has left its start. The sens
+       and clamp starts were checked the same way at ss_cold (Design failures, "Whole bench's
+       tone start lost in the operating point" and "Clamp bench's start from the knee at
+       ss_cold").
+   * - R20
+     - CI took 42 min on 8 cores because the whole run at ss_cold ran its full 20 us.
+     - moderate
+     - The whole run ends at WAKE.
+     - The tone run ends 1.5 us after WAKE. CI wall time and CPU are in the README.
+   * - R21
+     - The clamp bench's largest device voltage took in node pairs with no device between them.
+     - moderate
+     - The largest voltage across each thin-oxide device is printed.
+     - ``clamp`` prints the largest gate-source, gate-drain or drain-source voltage of every
+       thin-oxide MOS of dw_clamp and of the rectifier's first and last stage, and the shunt
+       gate's peak, held by our own row thin_oxide_strong_signal. It is pending, because Xlk sees
+       up to 1.90 V while VSTORE overshoots. There is no VB, since no assist was built.
+   * - R22
+     - An assist that steers its tail into the shunt gate integrates and takes the set point.
+     - serious
+     - The assist is coupled through a capacitor or sits behind gain, and the DC loop alone sets
+       the level.
+     - No assist is built, so the DC loop alone sets the level. The model's strong-signal sweep
+       (`make model`) finds no power from -18 to 0 dBm that settles under the trip + 25 mV at any
+       corner. The transistor runs of `make power` are in doc/power.md.
+   * - R23
+     - An assist compared with R, or acting before dw_det has settled, holds the store low.
+     - serious
+     - The assist takes the loop's own sensed node and is enabled by DET.
+     - No assist is built. ``clamp`` releases PD under the 0 dBm tone and reads WAKE after it
+       (own row strong_signal_pd_wake).
+   * - R24
+     - The margin of sensitivity at ss_cold is 13 mV, not 2 dB.
+     - serious
+     - The assist costs 3 mV or less of the ss_cold figure.
+     - ``sens`` at ss_cold (sensitivity). With no assist the figure only moves with the redrawn
+       bank.
+   * - R25
+     - 20 fF more at RFX puts code 0 near 992 MHz at ss_cold.
+     - moderate
+     - The assist's capacitance comes out of code-0 items.
+     - ``tune`` at ss_cold (tuning_high). No assist adds capacitance at RFX.
+   * - R26
+     - A doubler on RFX can overstress thin oxide, and a small detune does nothing.
+     - moderate
+     - VB and its nodes are clamped, and a detune takes a large part of the swing.
+     - ``clamp`` prints each thin-oxide device's largest voltage (R21). The detune tried as an
+       assist took RFX only from 0.63 to 0.58 V (Design failures).
+   * - R27
+     - The bank's gate reference had no start-up path and took milliseconds to seconds after VDD.
+     - serious
+     - A start-up path within the host-current budget, and a bench that ramps VDD.
+     - ``tune_drive`` ramps VDD from 0 V with code 15 at every corner and prints the time until
+       every selected gate stays within 50 mV of its final level (own row gate_drive_start,
+       1 ms). ``ihost`` at ff_hot holds the host current.

@@ -60,17 +60,23 @@ first rectifier), where the bench read 1.120 V: started at 1.12 V with the tone 
 steadily by 0.06 to 0.08 mV/us over 20 us (windows 2.5 to 20 us), which by the two runs' slopes
 puts the settled level about 7 mV lower, near 1.113 V (scratch copy of the sens deck).
 
-The whole run at ss_cold no longer wakes. Since the rectifier grew to 15 um diodes its tone run
-at ss_cold needs ngspice's transient start for its operating point, and after VSTORE is stepped
-to 25 mV above the trip WAKE did not rise within the 20 us run. With the 10 um rectifier the same
-run woke in 7.35 us. The cause is not found (Design failures, "Whole bench's tone start at
-ss_cold"), and the wake bench, which forces VSTORE, still reads 2.05 us at ss_cold.
+The whole run's tone starts at the trip + 25 mV on its own operating point, with the stage
+nodes on that level's distribution and the detector held un-tripped, and ends 1.5 us after WAKE.
+It prints VSTORE, the detector's bias node a and o1, o8 and o15 at 40 ns against their start
+values, and stops if a node has left its start (Design failures, "Whole bench's tone start lost
+in the operating point").
 
-The tone from the knee overshoots at tt and ff_hot: the shunt gate follows a 0 dBm rise mostly
-through the coupling cap, whose gain is below one, and the sense current of nA cannot move it
-within the 200 ns of the rise. The ripple figure over the last microsecond is then VSTORE still
-falling from that overshoot, not RF. At ss_cold the knee run holds VSTORE at its knee. From 0 V
-at 0 dBm WAKE rises at every corner (own row strong_signal_wake).
+The tone from the knee overshoots at tt and ff_hot, and a PD release under the tone overshoots
+at every corner: the shunt gate follows a 0 dBm rise mostly through the coupling cap, whose gain
+is below one, and the sense current of nA cannot move it within the 20 to 35 ns of headroom. The
+ripple figure over the last microsecond is then VSTORE still falling from that overshoot, not
+RF. A fast assist powered by the tone was tried four ways and none met the row (doc/dw_clamp.md
+and Design failures, "Fast assist of the limiter from the tone"), so none is in the circuit.
+From 0 V at 0 dBm, and after the PD release, WAKE rises at every corner (own rows
+strong_signal_wake and strong_signal_pd_wake). While VSTORE overshoots, the thin-oxide Xlk of
+dw_clamp sees up to 1.90 V (own row thin_oxide_strong_signal, pending). At -12 and -6 dBm after
+the store has sat at 1.45 V, the limiter's slow release holds VSTORE under the trip for
+microseconds (doc/power.md).
 
 The limiter (loop bench, its own sink at 10 nA) has a knee of 1.321, 1.361 and 1.330 V at tt,
 ss_cold and ff_hot, 40 uA at 1.353, 1.379 and 1.388 V, and a phase margin of 51.3, 78.7 and
@@ -112,6 +118,15 @@ lists. In the clean-clone CI run of 10a4c5d the model read 1.138 V at tt and the
 of sensitivity against code and coil tolerance, charge time against power and threshold spread in
 doc/data/model_predictions.md.
 
+Above about -18 dBm the diodes swing beyond the +-0.3 V that the law is fitted to, so for strong
+signals the model takes each diode as its DC sweep (-1.2 to 1.2 V, interpolated on an asinh scale)
+and averages it over the tone period instead. At -20 dBm both forms agree within 3 mV at every
+corner. On the runs of 6ed0538 (`make -j3 model`) the lowest settled VSTORE between -18 and 0 dBm
+lies at -18 dBm at every corner, 1.306, 1.215 and 1.351 V at tt, ss_cold and ff_hot, against a
+trip after trim + 25 mV of 1.022, 1.028 and 1.038 V, and VSTORE reaches 1.379 to 1.401 V at
+0 dBm. This is the limiter's DC picture only; doc/power.md has the transistor runs at -12 and
+-6 dBm (`make power`).
+
 ## Ports
 
 | Port | Direction | Domain | Function |
@@ -141,6 +156,7 @@ netlists, and the rule scripts need a Python with the klayout module (`$PYTHON_E
 | `make plots` | draws the datasheet's plots (doc/plot_*.png, committed) from the records in doc/data |
 | `make test` | runs the known-answer cases in tests/cases (the trim search, the production trim, the model's fits and readers, the settle reader of the trim's transistor run), and the LU.b and wide-metal scripts on test layouts with known violations |
 | `make -j3 model` | runs the model bench at tt, ss_cold and ff_hot and at -22, -20 and -18 dBm, outside CI (about half an hour on six cores), and records the model's predictions in doc/data (model_predictions.md, power.csv, load.csv) |
+| `make power` | runs the sensitivity bench at -12 and -6 dBm at tt, ss_cold and ff_hot from 1.125 and 1.45 V, outside CI (six runs of about 15 minutes on six cores), for doc/power.md |
 | `make sim` | runs the whole circuit at the typical corner and prints its figures |
 | `make check` | the test command: `make test`, then `signoff run` on every configuration in signoff/, failing unless it ends SIGNOFF PASS or SIGNOFF OPEN, and prints the CPU time of its runs in core-minutes |
 | `make trim-transistors` | runs the production trim once on transistors at tt, outside CI, and records it in doc/data/trim_tt.txt |

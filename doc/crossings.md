@@ -139,3 +139,26 @@ no longer flows back into VSTORE. No row holds the release time yet (design revi
 sens, clamp and whole, the RF transients, were not run at the crossing corners: each takes 15 to
 30 minutes a corner on one thread. startup and the store-current bench at the other corners were
 not run either.
+
+## Runs after the bank's reference changed
+
+The bank's gate reference was replaced by a tunnelling reference with a start-up path on
+322f60e, and the limiter was left as it was. The gate level and the limiter loop were run again
+at the two crossings that had missed:
+
+    signoff sim crossings/didwake.toml loop tune --corner ff_cold,ss_hot -j 2
+
+| Figure | ss_hot | ff_cold |
+|---|---|---|
+| Gate level (V) | 0.854 | 1.139 |
+| Code nearest 915 MHz | 4 | 8 |
+| Bank loss at that code | 18.0 kohm | 27.5 kohm |
+| Lowest resonance (MHz) | 766.4 | 824.7 |
+| Highest resonance (MHz) | 997.1 | 1048.6 |
+| Limiter phase margin (degrees) | 65.5 | 39.16 |
+| Knee (V) | 1.287 | 1.304 |
+| VSTORE at 40 uA (V) | 1.335 | 1.330 |
+
+The gate level still leaves 1.0 V +/-50 mV at both crossings, and the phase margin at ff_cold
+still misses our own 45 degrees (39.23 degrees before). tuning_low and tuning_high hold. Both
+stay in signoff/pending.
