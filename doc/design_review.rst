@@ -290,7 +290,10 @@ without it goes.
        the level.
      - No assist is built, so the DC loop alone sets the level. The model's strong-signal sweep
        (`make model`) finds no power from -18 to 0 dBm that settles under the trip + 25 mV at any
-       corner. The transistor runs of `make power` are in doc/power.md.
+       corner. The transistor runs of `make power` (doc/power.md) find VSTORE held under the
+       trip at -12 and -6 dBm after a start at 1.45 V with the shunt on, because the shunt gate
+       keeps its charge. That is listed in signoff/pending (limiter-held-low), and no row holds
+       it.
    * - R23
      - An assist compared with R, or acting before dw_det has settled, holds the store low.
      - serious

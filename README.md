@@ -17,43 +17,45 @@ Q 40) lift the 50 ohm port to the coil's loss resistance, which the rectifier's 
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 10a4c5d (`.ci/run` with an empty
-HOME), which ended SIGNOFF OPEN for didwake and dw_rect and SIGNOFF PASS for dw_tune. Its circuits
-are those of bdb1474, and every figure that the two runs share is the same. Sensitivity and the
-resonances run on dw_rect and dw_tune as drawn and extracted (capacitance only) with the other
-blocks on the schematic, and so does every other bench of the macro, since signoff assembles the
-drawn cells wherever a layout exists. The model's two rows come from the model bench, which
-compares the model with the whole macro on transistors. Every missed figure is listed in
-signoff/pending with its reason.
+The figures below come from the clean-clone CI run of commit 322f60e (`.ci/run` with an empty
+HOME), which ended SIGNOFF OPEN for didwake and dw_rect and SIGNOFF PASS for dw_tune.
+Sensitivity and the resonances run on dw_rect and dw_tune as drawn and extracted (capacitance
+only) with the other blocks on the schematic, and so does every other bench of the macro, since
+signoff assembles the drawn cells wherever a layout exists. The model's two rows come from the
+model bench, which compares the model with the whole macro on transistors. Every missed figure
+is listed in signoff/pending with its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Sensitivity, VSTORE at -18 dBm | at least 1.1 V | 1.210 V | 1.113 V | 1.910 V |
-| Lowest resonance | at most 840 MHz | 794.1 MHz | 767.4 MHz | 823.8 MHz |
-| Highest resonance | at least 990 MHz | 1022.0 MHz | 999.9 MHz | 1045.8 MHz |
+| Sensitivity, VSTORE at -18 dBm | at least 1.1 V | 1.213 V | 1.116 V | 1.912 V |
+| Lowest resonance | at most 840 MHz | 794.1 MHz | 767.4 MHz | 823.7 MHz |
+| Highest resonance | at least 990 MHz | 1022.2 MHz | 1000.0 MHz | 1046.0 MHz |
 | Threshold after trim at 27 C | 0.9 to 1.1 V | 0.997 V | 1.001 V | 1.026 V |
-| The same, 10 mismatch samples | 0.9 to 1.1 V | 0.986 to 1.015 V | 0.990 to 1.007 V | 0.974 to 1.015 V |
+| The same, 10 mismatch samples | 0.9 to 1.1 V | 0.988 to 1.016 V | 0.988 to 1.002 V | 0.974 to 1.027 V |
 | VSTORE current at 1.0 V | at most 10 nA | 4.70 nA | | |
-| Host current, armed | at most 50 nA | | | 19.8 nA |
-| Host current, PD | at most 50 nA | | | 22.6 nA |
+| Host current, armed | at most 50 nA | | | 20.3 nA |
+| Host current, PD | at most 50 nA | | | 23.1 nA |
 | WAKE after threshold + 20 mV | at most 50 us | 0.96 us | 2.05 us | 9.27 us |
-| VSTORE at 0 dBm | at most 1.5 V | 1.823 V, missed | 1.379 V | 1.970 V, missed |
-| VSTORE ripple at 0 dBm | at most 50 mV | 105.4 mV, missed | 21.4 mV | 130.3 mV, missed |
+| VSTORE at 0 dBm (from 0 V, the knee and a PD release) | at most 1.5 V | 2.003 V, missed | 2.079 V, missed | 1.970 V, missed |
+| VSTORE ripple at 0 dBm | at most 50 mV | 105.5 mV, missed | 21.4 mV | 130.2 mV, missed |
 | WAKE during the start-up ramps | at most 0.1 V | 0.78 uV | 0.43 uV | 5.7 uV |
-| Whole circuit at -18 dBm, WAKE then PD | 1 | 1 | 0, missed | 1 |
-| Model against transistors at -20 dBm | at most 10% | 0.3% (model 1.138 V, transistors 1.135 V) | | |
-| Charge from 0 V to 1.0 V at -20 dBm, model (stretch) | at most 50 us | 366 us, missed | | |
-| Sensitivity at -24 dBm (stretch) | at least 1.1 V | 0.805 V, missed | | |
+| Whole circuit at -18 dBm, WAKE then PD | 1 | 1 (WAKE 1.41 us) | 1 (2.71 us) | 1 (0.57 us) |
+| Model against transistors at -20 dBm | at most 10% | 0.3% (model 1.140 V, transistors 1.136 V) | | |
+| Charge from 0 V to 1.0 V at -20 dBm, model (stretch) | at most 50 us | 362 us, missed | | |
+| Sensitivity at -24 dBm (stretch) | at least 1.1 V | 0.806 V, missed | | |
 | Threshold untrimmed, middle code (stretch) | none | 0.997 V | 0.985 V | 1.026 V |
-| Its sigma, 10 mismatch samples at tt (stretch) | none | 11.9 mV | | |
+| Its sigma, 10 mismatch samples at tt (stretch) | none | 10.5 mV | | |
 | Limiter phase margin (own row) | at least 45 degrees | 51.3 | 78.7 | 52.9 |
+| Bank gates settled after VDD from 0 V (own row) | at most 1000 us | 286 us | 355 us | 104 us |
 | WAKE from VSTORE at 0 V at 0 dBm (own row) | 1 | 1 | 1 | 1 |
+| WAKE after a PD release under 0 dBm (own row) | 1 | 1 | 1 | 1 |
+| Largest thin-oxide device voltage at 0 dBm (own row) | at most 1.5 V | 1.859 V, missed | 1.852 V, missed | 1.904 V, missed |
 | Rectifier current into 1.1 V at 0.39 V on RFX (dw_rect's own row) | at least 8 nA | 122.8 nA | 5.60 nA, missed | 1309 nA |
-| Bank span (dw_tune's own row) | at least 503 fF | 796.5 fF | 884.0 fF | 709.0 fF |
+| Bank span (dw_tune's own row) | at least 503 fF | 797.0 fF | 884.5 fF | 709.5 fF |
 
 The sensitivity bench runs twice, from 1.06 and 1.14 V, and reads the level where the slope of
-VSTORE crosses zero. At ss_cold its slopes were +0.16 and -0.08 mV/us at 1.061 and 1.140 V, so
-the figure is an interpolation. At tt (+1.68 and +0.77 mV/us at 1.068 and 1.145 V) and ff_hot it
+VSTORE crosses zero. At ss_cold its slopes were +0.17 and -0.07 mV/us at 1.061 and 1.140 V, so
+the figure is an interpolation. At tt (+1.72 and +0.81 mV/us at 1.068 and 1.145 V) and ff_hot it
 is an extrapolation above the upper window. The load at 1.1 V read by the same bench is
 6.83 nA at tt, 1.64 nA at ss_cold and 37.3 nA at ff_hot. A long run at tt was compared with it on the blocks of 3a83833 (the bank as drawn now, the
 first rectifier), where the bench read 1.120 V: started at 1.12 V with the tone on, VSTORE fell
@@ -75,8 +77,8 @@ and Design failures, "Fast assist of the limiter from the tone"), so none is in 
 From 0 V at 0 dBm, and after the PD release, WAKE rises at every corner (own rows
 strong_signal_wake and strong_signal_pd_wake). While VSTORE overshoots, the thin-oxide Xlk of
 dw_clamp sees up to 1.90 V (own row thin_oxide_strong_signal, pending). At -12 and -6 dBm after
-the store has sat at 1.45 V, the limiter's slow release holds VSTORE under the trip for
-microseconds (doc/power.md).
+the store has sat at 1.45 V with the shunt on, the limiter does not release and holds VSTORE
+under the trip, at tt and ss_cold for at least 12 us (doc/power.md, pending limiter-held-low).
 
 The limiter (loop bench, its own sink at 10 nA) has a knee of 1.321, 1.361 and 1.330 V at tt,
 ss_cold and ff_hot, 40 uA at 1.353, 1.379 and 1.388 V, and a phase margin of 51.3, 78.7 and
@@ -112,9 +114,9 @@ Its transistor runs use the trapezoidal rule at a 25 ps step, because gear integ
 input tank: at -20 dBm and tt RFX read 217 mV at gear's 50 ps step against 261 mV at 25 ps by
 the trapezoidal rule and 267.5 mV by AC (Design failures, "Model against transistors, first
 comparison"). The sens, clamp and whole benches still use gear at 50 ps, which signoff/pending
-lists. In the clean-clone CI run of 10a4c5d the model read 1.138 V at tt and the transistors
-1.135 V (slopes +0.37 and -0.47 mV/us from 1.101 and 1.178 V), 0.3%, and the charge time was
-366 us against the 50 us stretch row. `make -j3 model` records the model's predictions
+lists. In the clean-clone CI run of 322f60e the model read 1.140 V at tt and the transistors
+1.136 V (slopes +0.37 and -0.48 mV/us from 1.103 and 1.179 V), 0.3%, and the charge time was
+362 us against the 50 us stretch row. `make -j3 model` records the model's predictions
 of sensitivity against code and coil tolerance, charge time against power and threshold spread in
 doc/data/model_predictions.md.
 
@@ -196,26 +198,29 @@ deck at tt ran 20 us of tone after its code search in 2562 s on one thread, with
 other ngspice runs sharing the 8 cores, about 127 s of CPU per simulated us. The sens transient
 alone on an idle machine has not been timed.
 
-In the clean-clone CI run of bdb1474 (`.ci/run` with an empty HOME), with the runs sharing the
-8 cores, one thread each, the longest runs took these wall times.
+In the clean-clone CI run of 322f60e (`.ci/run` with an empty HOME), with the runs sharing the
+8 cores, one thread each, the longest runs took these wall times (from the run folders' file
+times).
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| sens at -18 dBm | 14.0 min | 15.2 min | 13.9 min |
-| clamp | 16.1 min | 18.0 min | 15.0 min |
-| whole | 5.1 min | 36.1 min | 4.7 min |
-| loop | 0.6 min | 7.8 min | 0.5 min |
-| tune | 0.3 min | 6.0 min | 0.3 min |
-| sens at -24 dBm (stretch) | 13.6 min | | |
+| clamp (4 us from 0 V, 2 us from the knee, 1.2 us after a PD release) | 21.9 min | 24.9 min | 21.3 min |
+| sens at -18 dBm | 19.8 min | 21.3 min | 18.0 min |
+| whole (ends 1.5 us after WAKE) | 7.9 min | 11.0 min | 5.5 min |
+| model | 10.1 min | | |
+| tune | | 8.5 min | |
+| loop | | 5.9 min | |
+| sens at -24 dBm (stretch) | 12.5 min | | |
 
-That run ended in 43 min 50 s on 8 cores, and `make check` printed 189.3 core-minutes of CPU for
-its sign-off runs. The clean-clone CI run of 10a4c5d added the model bench, which ran 7 min at tt
-(13 s of block runs, then its two transistor runs side by side), and its planted fault, and
-ended in 49 min 33 s, with `make check` printing 188.2 core-minutes. The `make model` runs shared
-the machine for its first 4 minutes. At that CPU a 2-core machine would need about 1 h 35 min for
-the sign-off runs, within its two hours. It misses the 30-minute aim, because the whole run at
-ss_cold (31 min in this run) starts late and runs its full 20 us without WAKE. The CPU is under
-the 200 core-minute aim.
+That run ended in 40 min 25 s on 8 cores, and `make check` printed 194.4 core-minutes of CPU for
+its sign-off runs, under the 200 core-minute aim. Two 12 us scratch runs for doc/power.md and a
+crossing run shared the machine for its first 25 minutes, so its wall times read somewhat long.
+At that CPU a 2-core machine would need about 1 h 40 min for the sign-off runs, within its two
+hours. The whole run at ss_cold now ends at WAKE (11 min, against 31 to 36 min before), but CI
+still misses the 30-minute aim. The spec check took 32.8 min, since the eight cores are full for
+most of it and the clamp bench at ss_cold, whose PD release added 1.2 us of tone, ends last. The
+planted faults then take 6.2 min more, because signoff runs them after the spec check, and the
+rectifier fault reruns the model bench.
 
 ## Layout of the repository
 
@@ -230,5 +235,5 @@ the 200 core-minute aim.
 | tests/cases/ | known-answer cases for the trim search, the production trim, the model and the settle reader, and their runners |
 | tests/rules/ | test layouts for the rule scripts, and their runner |
 | tests/faults/ | the planted faults' patches |
-| doc/ | datasheet with its plots and recorded runs, design review, design failures, crossing runs and block notes |
+| doc/ | datasheet with its plots and recorded runs, design review, design failures, crossing runs, the power sweep on transistors (power.md) and block notes (dw_rect, dw_tune, dw_clamp) |
 | crossings/ | the crossing corners for `make crossings`, run outside CI; figures in doc/crossings.md |

@@ -84,74 +84,78 @@ The electrical characteristics are given at three corners:
 
 ## Electrical characteristics
 
-Every figure below but the model's comes from the clean-clone CI run of commit bdb1474
-(`.ci/run`, which runs `signoff run` on every configuration). The source column says what was
-simulated:
+Every figure below comes from the clean-clone CI run of commit 322f60e (`.ci/run`, which runs
+`signoff run` on every configuration). The source column says what was simulated:
 - E+S is the macro with dw_rect and dw_tune extracted from their drawn layouts (capacitance
   only) and dw_det, dw_ls and dw_clamp on the schematic with estimated wire loads. signoff puts
   in the drawn cells wherever a layout exists, so every macro bench runs this way.
 - E is the drawn cell alone, extracted, in its own configuration.
 - M is the model, fitted by the model bench at the corner from block runs on the same netlists.
 
-The model's two rows come from the clean-clone CI run of 10a4c5d, whose circuits are those of
-bdb1474 and whose shared figures are the same. A blank cell is a corner that the row is not held
-at.
+A blank cell is a corner that the row is not held at.
 
 | Parameter | Condition | Limit | tt | ss_cold | ff_hot | Source | Run |
 |---|---|---|---|---|---|---|---|
-| VSTORE (sensitivity) | -18 dBm, nominal coil, code nearest resonance | at least 1.1 V | 1.210 V | 1.113 V | 1.910 V | E+S | bdb1474 CI, sens |
-| VSTORE (sensitivity, stretch) | -24 dBm | at least 1.1 V | 0.805 V, missed | | | E+S | bdb1474 CI, sens |
-| Load on VSTORE | 1.1 V, from the same bench | | 6.83 nA | 1.64 nA | 37.3 nA | E+S | bdb1474 CI, sens |
-| Lowest resonance | code 15 | at most 840 MHz | 794.1 MHz | 767.4 MHz | 823.8 MHz | E+S | bdb1474 CI, tune |
-| Highest resonance | code 0 | at least 990 MHz | 1022.0 MHz | 999.9 MHz | 1045.8 MHz | E+S | bdb1474 CI, tune |
-| Bank span | code 0 to code 15 at 915 MHz | at least 503 fF | 796.5 fF | 884.0 fF | 709.0 fF | E (dw_tune) | bdb1474 CI, bank |
-| Threshold before trim | code 4 | | 0.997 V | 0.985 V | 1.026 V | E+S | bdb1474 CI, trim |
-| Threshold after trim at 27 C | nearest code | 0.9 to 1.1 V | 0.997 V | 1.001 V | 1.026 V | E+S | bdb1474 CI, trim |
-| Threshold after trim, mismatch | 10 samples | 0.9 to 1.1 V | 0.986 to 1.015 V | 0.990 to 1.007 V | 0.974 to 1.015 V | E+S | bdb1474 CI, trim |
-| Threshold sigma before trim | 10 samples | | 11.9 mV | | | E+S | bdb1474 CI, trim |
-| VSTORE current, armed | VSTORE at 1.0 V, no tone | at most 10 nA | 4.70 nA | | | E+S | bdb1474 CI, istore |
-| Host current, armed | worse of codes 0 and 15 | at most 50 nA | | | 19.8 nA | E+S | bdb1474 CI, ihost |
-| Host current, PD | worse of codes 0 and 15 | at most 50 nA | | | 22.6 nA | E+S | bdb1474 CI, ihost |
-| WAKE delay | VSTORE stepped to threshold + 20 mV | at most 50 us | 0.96 us | 2.05 us | 9.27 us | E+S | bdb1474 CI, wake |
-| WAKE during start-up | VSTORE ramped from 0 to 0.8 V | at most 0.1 V | 0.78 uV | 0.43 uV | 5.7 uV | E+S | bdb1474 CI, startup |
-| Whole circuit | -18 dBm, WAKE then PD (1 = yes) | 1 | 1 | 0, missed | 1 | E+S | bdb1474 CI, whole |
-| VSTORE at 0 dBm | tone from the knee | at most 1.5 V | 1.823 V, missed | 1.379 V | 1.970 V, missed | E+S | bdb1474 CI, clamp |
-| VSTORE ripple at 0 dBm | last microsecond | at most 50 mV | 105.4 mV, missed | 21.4 mV | 130.3 mV, missed | E+S | bdb1474 CI, clamp |
-| WAKE from VSTORE at 0 V | 0 dBm (1 = yes) | 1 | 1 | 1 | 1 | E+S | bdb1474 CI, clamp |
-| Limiter knee | 10 nA into VSTORE | | 1.321 V | 1.361 V | 1.330 V | E+S | bdb1474 CI, loop |
-| VSTORE under the limiter | 40 uA into VSTORE | | 1.353 V | 1.379 V | 1.388 V | E+S | bdb1474 CI, loop |
-| Limiter phase margin | worst loop cut | at least 45 degrees | 51.3 | 78.7 | 52.9 | E+S | bdb1474 CI, loop |
-| Rectifier current into 1.1 V | 0.39 V at RFX | at least 8 nA | 122.8 nA | 5.60 nA, missed | 1309 nA | E (dw_rect) | bdb1474 CI, rect |
-| Model against transistors | VSTORE at -20 dBm | at most 10% | 0.3% (1.138 V against 1.135 V) | | | M and E+S | 10a4c5d CI, model |
-| Charge from 0 V to 1.0 V (stretch) | -20 dBm | at most 50 us | 366 us, missed | | | M | 10a4c5d CI, model |
+| VSTORE (sensitivity) | -18 dBm, nominal coil, code nearest resonance | at least 1.1 V | 1.213 V | 1.116 V | 1.912 V | E+S | 322f60e CI, sens |
+| VSTORE (sensitivity, stretch) | -24 dBm | at least 1.1 V | 0.806 V, missed | | | E+S | 322f60e CI, sens |
+| Load on VSTORE | 1.1 V, from the same bench | | 6.83 nA | 1.64 nA | 37.3 nA | E+S | 322f60e CI, sens |
+| Lowest resonance | code 15 | at most 840 MHz | 794.1 MHz | 767.4 MHz | 823.7 MHz | E+S | 322f60e CI, tune |
+| Highest resonance | code 0 | at least 990 MHz | 1022.2 MHz | 1000.0 MHz | 1046.0 MHz | E+S | 322f60e CI, tune |
+| Bank span | code 0 to code 15 at 915 MHz | at least 503 fF | 797.0 fF | 884.5 fF | 709.5 fF | E (dw_tune) | 322f60e CI, bank |
+| Bank gates settled | VDD from 0 V in 10 us, code 15, within 50 mV | at most 1 ms | 286 us | 355 us | 104 us | E+S | 322f60e CI, tune_drive |
+| Threshold before trim | code 4 | | 0.997 V | 0.985 V | 1.026 V | E+S | 322f60e CI, trim |
+| Threshold after trim at 27 C | nearest code | 0.9 to 1.1 V | 0.997 V | 1.001 V | 1.026 V | E+S | 322f60e CI, trim |
+| Threshold after trim, mismatch | 10 samples | 0.9 to 1.1 V | 0.988 to 1.016 V | 0.988 to 1.002 V | 0.974 to 1.027 V | E+S | 322f60e CI, trim |
+| Threshold sigma before trim | 10 samples | | 10.5 mV | | | E+S | 322f60e CI, trim |
+| VSTORE current, armed | VSTORE at 1.0 V, no tone | at most 10 nA | 4.70 nA | | | E+S | 322f60e CI, istore |
+| Host current, armed | worse of codes 0 and 15 | at most 50 nA | | | 20.3 nA | E+S | 322f60e CI, ihost |
+| Host current, PD | worse of codes 0 and 15 | at most 50 nA | | | 23.1 nA | E+S | 322f60e CI, ihost |
+| WAKE delay | VSTORE stepped to threshold + 20 mV | at most 50 us | 0.96 us | 2.05 us | 9.27 us | E+S | 322f60e CI, wake |
+| WAKE during start-up | VSTORE ramped from 0 to 0.8 V | at most 0.1 V | 0.78 uV | 0.43 uV | 5.7 uV | E+S | 322f60e CI, startup |
+| Whole circuit | -18 dBm, WAKE then PD (1 = yes) | 1 | 1 | 1 | 1 | E+S | 322f60e CI, whole |
+| VSTORE at 0 dBm | from 0 V, from the knee and after a 200 ns PD release | at most 1.5 V | 2.003 V, missed | 2.079 V, missed | 1.970 V, missed | E+S | 322f60e CI, clamp |
+| VSTORE ripple at 0 dBm | last microsecond from the knee | at most 50 mV | 105.5 mV, missed | 21.4 mV | 130.2 mV, missed | E+S | 322f60e CI, clamp |
+| WAKE from VSTORE at 0 V | 0 dBm (1 = yes) | 1 | 1 | 1 | 1 | E+S | 322f60e CI, clamp |
+| WAKE after a PD release | 0 dBm (1 = yes) | 1 | 1 | 1 | 1 | E+S | 322f60e CI, clamp |
+| Largest thin-oxide device voltage | 0 dBm | at most 1.5 V | 1.859 V, missed | 1.852 V, missed | 1.904 V, missed | E+S | 322f60e CI, clamp |
+| Limiter knee | 10 nA into VSTORE | | 1.321 V | 1.361 V | 1.330 V | E+S | 322f60e CI, loop |
+| VSTORE under the limiter | 40 uA into VSTORE | | 1.353 V | 1.379 V | 1.388 V | E+S | 322f60e CI, loop |
+| Limiter phase margin | worst loop cut | at least 45 degrees | 51.3 | 78.7 | 52.9 | E+S | 322f60e CI, loop |
+| Rectifier current into 1.1 V | 0.39 V at RFX | at least 8 nA | 122.8 nA | 5.60 nA, missed | 1309 nA | E (dw_rect) | 322f60e CI, rect |
+| Model against transistors | VSTORE at -20 dBm | at most 10% | 0.3% (1.140 V against 1.136 V) | | | M and E+S | 322f60e CI, model |
+| Charge from 0 V to 1.0 V (stretch) | -20 dBm | at most 50 us | 362 us, missed | | | M | 322f60e CI, model |
 
 The sensitivity bench reads the settled level from two runs, started at 1.06 and 1.14 V, as the
 level where the slope of VSTORE crosses zero. At ss_cold this is an interpolation between the
 two runs, and at tt and ff_hot an extrapolation above the upper one. The limiter's knee and the
 level at 40 uA come from the loop bench, which keeps of the rectifier only its output network.
-The limiter phase margin, the bank span and the rectifier current are our own rows, not the
-specification's. The first is held in the macro's configuration, and the other two in the
-configurations of the drawn dw_tune and dw_rect.
+The limiter phase margin, the bank gates' settling, the two WAKE rows at 0 dBm, the thin-oxide
+voltage, the bank span and the rectifier current are our own rows, not the specification's. The
+bank span and the rectifier current are held in the configurations of the drawn dw_tune and
+dw_rect, the others in the macro's.
 
 The missed figures stand in the pending list (signoff/pending) with their reasons:
-- VSTORE at 0 dBm and its ripple miss at tt and ff_hot. When a 0 dBm tone arrives with VSTORE
-  already at the knee, the shunt gate follows mostly through a coupling cap whose gain is below
-  one, and VSTORE overshoots. The ripple figure is VSTORE still falling from that overshoot.
-- The whole circuit does not wake at ss_cold within its 20 us run, although the wake bench,
-  which forces VSTORE, reads 2.05 us there. The cause is not found.
+- VSTORE at 0 dBm misses at every corner, and its ripple at tt and ff_hot. When a 0 dBm tone
+  arrives with VSTORE already at the knee, or when PD is released under it, the shunt gate
+  follows mostly through a coupling cap whose gain is below one, and VSTORE overshoots. The
+  ripple figure is VSTORE still falling from that overshoot. While it overshoots, Xlk of
+  dw_clamp sees more than the 1.5 V that thin oxide allows.
+- After the store has sat at 1.45 V with the shunt on, a -12 or -6 dBm tone holds VSTORE under
+  the trip for at least 12 us at tt and ss_cold, because the shunt gate keeps its charge
+  (doc/power.md). No row holds this case.
 - The rectifier's own row misses at ss_cold against the 8 nA load budget, while the macro's
   own load at 1.1 V there is 1.64 nA.
 - Sensitivity at -24 dBm and the charge time are stretch rows and gate nothing.
 
 ## Threshold and trim
 
-The threshold error against 1.0 V in the bdb1474 CI run is as follows:
+The threshold error against 1.0 V in the 322f60e CI run is as follows:
 
 | Corner | Before trim (code 4) | After trim at 27 C | After trim, 10 mismatch samples |
 |---|---|---|---|
-| tt | -3 mV | -3 mV | -14 to +15 mV |
-| ss_cold | -15 mV | +1 mV | -10 to +7 mV |
-| ff_hot | +26 mV | +26 mV | -26 to +15 mV |
+| tt | -3 mV | -3 mV | -12 to +16 mV |
+| ss_cold | -15 mV | +1 mV | -12 to +2 mV |
+| ff_hot | +26 mV | +26 mV | -26 to +27 mV |
 
 The specification allows 100 mV either way after one trim at 27 C. At ff_hot the trim keeps the
 middle code, which reads 1.013 V at 27 C in the recorded runs below, and the drift to 70 C adds
@@ -236,7 +240,8 @@ same tone codes 4 to 7 trip at tt and code 5 is kept as well (doc/data/model_pre
 The tune bench finds each code's resonance from the peak of |V(RFX)| in an AC sweep with the
 detector armed. The per-code record was made with `make datasheet-data`
 (doc/data/resonance.csv), with dw_rect and dw_tune extracted and the other blocks schematic. Its
-lowest and highest resonances are the same as in the bdb1474 CI run.
+lowest and highest resonances are those of the bdb1474 CI run, which the 322f60e CI run
+reproduced within 0.2 MHz with the bank's new gate reference.
 
 ![Resonance against tuning code](plot_resonance.png)
 
@@ -264,7 +269,7 @@ check the model against the whole macro on transistors:
   crosses zero. These runs use the trapezoidal rule at a 25 ps step, since gear at 50 ps, as in
   the sensitivity bench, damps the input tank and reads RFX 18% low at -20 dBm and tt.
 
-In the `make model` runs (doc/data/model_predictions.md, with the model bench of 10a4c5d, dw_rect
+In the `make model` runs (doc/data/model_predictions.md, with the model bench of 6ed0538, dw_rect
 and dw_tune extracted, the other blocks schematic) the model and the transistors compare as
 follows:
 
@@ -313,12 +318,11 @@ The model predicts, with the same fits:
 | Block | Width | Height | Area | Source |
 |---|---|---|---|---|
 | dw_rect | 311.0 um | 76.0 um | 23,632 um2 | drawn layout |
-| dw_tune | 273.8 um | 122.9 um | 33,650 um2 | drawn layout |
+| dw_tune | 307.8 um | 120.2 um | 36,993 um2 | drawn layout |
 | dw_det, dw_clamp, dw_ls | | | not drawn | schematic only |
 
 The two drawn areas are the bounding boxes of the layouts that `make layout` draws from the
-scripts of commit a1ebbce, the same as in bdb1474, which the extracted netlists above come
-from. dw_det, dw_clamp and
+scripts of commit 322f60e, which the extracted netlists above come from. dw_det, dw_clamp and
 dw_ls exist only as schematics, so the macro's total area is not known yet.
 
 ![dw_rect layout](dw_rect_layout.png)

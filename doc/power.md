@@ -52,7 +52,17 @@ runs, and reads a meaningless 0.68 and 0.83 V in the other two).
   because the sense turns off as VSTORE falls and only the restore sink (31 pA at ss_cold to
   2.3 nA at ff_hot) and the coupling cap move the gate down.
 
-So on transistors a power of -12 or -6 dBm does hold VSTORE under the trip, for at least some
-microseconds, after the store has sat at 1.45 V with the shunt on. That is the limiter's slow
-release (the loop bench reads 9.0 us at tt, and no release within its 10 us at the crossing
-ss_hot) and not a settled level.
+A scratch copy of the tt run at -12 dBm from 1.45 V ran 12 us of tone. VSTORE read 0.689, 0.668,
+0.667 and 0.667 V over the half microseconds ending at 1, 4, 8 and 12 us, and the shunt gate fell
+from 1.156 V at the start to 0.587 V at 1 us and then sat at 0.571 V from 4 to 12 us. The gate is
+not released. The coupling cap takes it down by about 0.75 of VSTORE's fall, the sense is off
+below the knee, and the restore sink, which is fed by the gate tunnelling of Xlk from VSTORE,
+collapses as VSTORE falls, so the shunt keeps taking the rectifier's current at 0.67 V. The
+same 12 us copy at ss_cold and -6 dBm read 0.914, 0.912, 0.912 and 0.911 V with the gate at
+0.733 V from 1 to 12 us (1.144 V at the start), under the trip of 1.001 V there.
+
+So on transistors a power of -12 or -6 dBm does hold VSTORE under the trip after the store has
+sat at 1.45 V with the shunt on, at tt and ss_cold for at least 12 us and with no sign of release. A start
+with the gate at its 0 dBm level, lower than at 1.45 V, would fall less far, and these runs do
+not show how far. The limiter needs a restore that does not collapse with VSTORE. This is listed
+in signoff/pending (limiter-held-low), and no row holds it yet.
