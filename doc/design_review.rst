@@ -274,7 +274,9 @@ without it goes.
      - CI took 42 min on 8 cores because the whole run at ss_cold ran its full 20 us.
      - moderate
      - The whole run ends at WAKE.
-     - The tone run ends 1.5 us after WAKE. CI wall time and CPU are in the README.
+     - The tone run ends 1.5 us after WAKE (11.0 min at ss_cold in the clean-clone CI run of
+       322f60e, against 31 to 36 min before). That run took 40 min 25 s and 194.4 core-minutes,
+       so it still misses the 30-minute aim (README, Run times, and signoff/pending).
    * - R21
      - The clamp bench's largest device voltage took in node pairs with no device between them.
      - moderate
@@ -304,13 +306,14 @@ without it goes.
      - The margin of sensitivity at ss_cold is 13 mV, not 2 dB.
      - serious
      - The assist costs 3 mV or less of the ss_cold figure.
-     - ``sens`` at ss_cold (sensitivity). With no assist the figure only moves with the redrawn
-       bank.
+     - ``sens`` at ss_cold (sensitivity), 1.116 V in the clean-clone CI run of 322f60e. With no
+       assist the figure only moves with the redrawn bank.
    * - R25
      - 20 fF more at RFX puts code 0 near 992 MHz at ss_cold.
      - moderate
      - The assist's capacitance comes out of code-0 items.
-     - ``tune`` at ss_cold (tuning_high). No assist adds capacitance at RFX.
+     - ``tune`` at ss_cold (tuning_high), 1000.0 MHz in the same run. No assist adds
+       capacitance at RFX.
    * - R26
      - A doubler on RFX can overstress thin oxide, and a small detune does nothing.
      - moderate
@@ -323,4 +326,5 @@ without it goes.
      - A start-up path within the host-current budget, and a bench that ramps VDD.
      - ``tune_drive`` ramps VDD from 0 V with code 15 at every corner and prints the time until
        every selected gate stays within 50 mV of its final level (own row gate_drive_start,
-       1 ms). ``ihost`` at ff_hot holds the host current.
+       1 ms): 286, 355 and 104 us at tt, ss_cold and ff_hot in the same run. ``ihost`` at
+       ff_hot holds the host current (20.3 nA armed).
