@@ -80,8 +80,9 @@ The clamp bench was run with `signoff sim signoff/didwake.toml clamp --corner C`
 schematic of dw_clamp, dw_det and dw_ls with dw_rect and dw_tune extracted. The device figure is
 the largest of |Vgs|, |Vgd| and |Vds| over the three runs, for every thin-oxide MOS of dw_clamp
 and of the rectifier's first and last stage. The PD release holds PD for 200 ns with the tone
-on, from VSTORE at 0.9 V with the stage nodes on its distribution. The runs were made on the
-project as it stands, with dw_clamp unchanged.
+on, from VSTORE at 0.9 V with the stage nodes on its distribution. The runs were made on
+f302b67 with the clamp bench of 322f60e, with dw_clamp unchanged. The clean-clone CI run of
+322f60e read the same figures for the rows (strong_signal 2.003, 2.079 and 1.970 V).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
