@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 RUNS := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: all netlists update-netlists layout pictures plots datasheet-data test sim model power trim-transistors check crossings clean
+.PHONY: all netlists update-netlists layout pictures plots datasheet-data test sim model power held trim-transistors check crossings clean
 
 all: netlists layout
 
@@ -98,13 +98,23 @@ $(MODEL_OUT)/%.done: | netlists layout
 # Outside CI. The sensitivity bench's two starts at -12 and -6 dBm at each corner, one from the
 # trip + 25 mV of a part trimmed to the top of the threshold row and one from the strong-signal
 # aim, so that the slopes show where VSTORE settles between them. Six runs of about 15 minutes,
-# recorded by hand in doc/power.md.
+# recorded in doc/power.md from its log.
 POWER_OUT ?= build/power
 
 power: netlists layout
 	signoff sim signoff/didwake.toml sens --corner tt,ss_cold,ff_hot --at pin_dbm=-12,-6 \
 	  --at vlow=1.125 --at vhigh=1.45 -j 6 --out $(POWER_OUT) > $(POWER_OUT).log 2>&1; \
 	  status=$$?; cat $(POWER_OUT).log; exit $$status
+
+# LIMITER AFTER A STRONG SIGNAL
+# Outside CI. The held bench (a DC feed in place of the rectifier) settles the store under 40 uA
+# and steps the feed down to 20 nA, 200 nA and 2 uA at each corner. Nine runs of a few seconds,
+# recorded in doc/power.md from its log. CI runs it at 20 nA only.
+HELD_OUT ?= build/held
+
+held: netlists layout
+	signoff sim signoff/didwake.toml held --corner tt,ss_cold,ff_hot --at ifeed=20n,200n,2u \
+	  -j 3 --out $(HELD_OUT) > $(HELD_OUT).log 2>&1; status=$$?; cat $(HELD_OUT).log; exit $$status
 
 # PRODUCTION TRIM ON TRANSISTORS
 # Outside CI, 89 minutes on two cores at tt. The trim bench gives the thresholds, trim_tune of
