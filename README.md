@@ -78,7 +78,11 @@ From 0 V at 0 dBm, and after the PD release, WAKE rises at every corner (own row
 strong_signal_wake and strong_signal_pd_wake). While VSTORE overshoots, the thin-oxide Xlk of
 dw_clamp sees up to 1.90 V (own row thin_oxide_strong_signal, pending). At -12 and -6 dBm after
 the store has sat at 1.45 V with the shunt on, the limiter does not release and holds VSTORE
-under the trip, at tt and ss_cold for at least 12 us (doc/power.md, pending limiter-held-low).
+under the trip, at tt and ss_cold for at least 12 us. The held bench starts from a state that a
+strong tone reaches (VSTORE settled under a 40 uA feed) and steps the feed down: at 20 nA VSTORE
+sits at 0.967 V at tt and 1.003 V at ss_cold, under the trip and under the trip + 25 mV, for the
+30 us of the run, because the coupling cap keeps the shunt gate up and the fall takes the restore
+sink's bias below 0 V (`make held` on af09010; doc/power.md, pending limiter-held-low).
 
 The limiter (loop bench, its own sink at 10 nA) has a knee of 1.321, 1.361 and 1.330 V at tt,
 ss_cold and ff_hot, 40 uA at 1.353, 1.379 and 1.388 V, and a phase margin of 51.3, 78.7 and
@@ -159,6 +163,7 @@ netlists, and the rule scripts need a Python with the klayout module (`$PYTHON_E
 | `make test` | runs the known-answer cases in tests/cases (the trim search, the production trim, the model's fits and readers, the settle reader of the trim's transistor run), and the LU.b and wide-metal scripts on test layouts with known violations |
 | `make -j3 model` | runs the model bench at tt, ss_cold and ff_hot and at -22, -20 and -18 dBm, outside CI (about half an hour on six cores), and records the model's predictions in doc/data (model_predictions.md, power.csv, load.csv) |
 | `make power` | runs the sensitivity bench at -12 and -6 dBm at tt, ss_cold and ff_hot from 1.125 and 1.45 V, outside CI (six runs of about 15 minutes on six cores), for doc/power.md |
+| `make held` | runs the held bench (the limiter after a 40 uA feed steps down to 20 nA, 200 nA and 2 uA) at tt, ss_cold and ff_hot, outside CI (nine runs of a few seconds), for doc/power.md; CI runs it at 20 nA |
 | `make sim` | runs the whole circuit at the typical corner and prints its figures |
 | `make check` | the test command: `make test`, then `signoff run` on every configuration in signoff/, failing unless it ends SIGNOFF PASS or SIGNOFF OPEN, and prints the CPU time of its runs in core-minutes |
 | `make trim-transistors` | runs the production trim once on transistors at tt, outside CI, and records it in doc/data/trim_tt.txt |
