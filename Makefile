@@ -108,12 +108,12 @@ power: netlists layout
 
 # LIMITER AFTER A STRONG SIGNAL
 # Outside CI. The held bench (a DC feed in place of the rectifier) settles the store under 40 uA
-# and steps the feed down to 20 nA, 200 nA and 2 uA at each corner. Nine runs of a few seconds,
-# recorded in doc/power.md from its log. CI runs it at 20 nA only.
+# and steps the feed down to 50 nA, 200 nA and 2 uA at each corner for 3 ms. Nine runs of about
+# 30 s, recorded in doc/power.md from its log. CI runs it at 50 nA only.
 HELD_OUT ?= build/held
 
 held: netlists layout
-	signoff sim signoff/didwake.toml held --corner tt,ss_cold,ff_hot --at ifeed=20n,200n,2u \
+	signoff sim signoff/didwake.toml held --corner tt,ss_cold,ff_hot --at ifeed=50n,200n,2u \
 	  -j 3 --out $(HELD_OUT) > $(HELD_OUT).log 2>&1; status=$$?; cat $(HELD_OUT).log; exit $$status
 
 # PRODUCTION TRIM ON TRANSISTORS

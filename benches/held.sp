@@ -2,11 +2,12 @@ didwake limiter: storage node settled under a strong feed, then fed {ifeed} A
 .include ip/didwake.spice
 .include benches/fixture.spice
 
-* A DC current stands in for the rectifier, so this bench runs in seconds and
-* shows the limiter's own state after a strong signal weakens: 40 uA, about what
-* the rectifier gives into the knee at 0 dBm, settles VSTORE and the shunt gate,
-* then the feed steps down to ifeed, a weaker tone's current, for 30 us.
-.param ifeed=20n
+* A DC current stands in for the rectifier, so this bench runs in about 30 s and
+* shows the limiter's own state after a strong signal weakens: 40 uA, the current
+* at which the limiter must hold VSTORE at 1.45 V or less, settles VSTORE and the
+* shunt gate, then the feed steps down to ifeed, a weaker tone's current, for 3 ms.
+* 50 nA is above the macro's own load at 1.1 V at every corner (37.3 nA at ff_hot).
+.param ifeed=50n
 .param istrong=40u
 
 * MACRO AND INPUT NETWORK
@@ -51,7 +52,7 @@ Shold held_drive VSTORE hold_ctl 0 swhold
 
 .control
 set num_threads=1
-tran 10n 40u 0 10n
+tran 100n 3m 0 1u
 
 * UNDER THE STRONG FEED
 meas tran vstore_strong_v avg v(VSTORE) from=9u to=10u
@@ -61,14 +62,19 @@ meas tran gate_strong_v avg v(xdut.xclamp.g) from=9u to=10u
 * The restore sink's bias (a in dw_clamp) and the detector's bias (a in dw_det)
 * are gate nodes of thin-oxide tunnelling devices from VSTORE, so a fall of
 * VSTORE couples them down.
-meas tran restore_bias_min_v min v(xdut.xclamp.a) from=10u to=40u
-meas tran det_bias_min_v min v(xdut.xdet.a) from=10u to=40u
-meas tran vstore_min_v min v(VSTORE) from=10u to=40u
-meas tran vstore_end_v avg v(VSTORE) from=39u to=40u
-meas tran vstore_30_v avg v(VSTORE) from=29u to=30u
-meas tran gate_end_v avg v(xdut.xclamp.g) from=39u to=40u
-meas tran det_end_v avg v(xdut.DET) from=39u to=40u
-let slope_end_mv_per_us = (vstore_end_v - vstore_30_v)*1e3/10
-print slope_end_mv_per_us
+meas tran restore_bias_min_v min v(xdut.xclamp.a) from=10u to=3m
+meas tran det_bias_min_v min v(xdut.xdet.a) from=10u to=3m
+meas tran vstore_min_v min v(VSTORE) from=10u to=3m
+meas tran vstore_40us_v find v(VSTORE) at=40u
+meas tran gate_40us_v find v(xdut.xclamp.g) at=40u
+meas tran det_40us_v find v(xdut.DET) at=40u
+meas tran vstore_end_v avg v(VSTORE) from=2.9m to=3m
+meas tran gate_end_v avg v(xdut.xclamp.g) from=2.9m to=3m
+
+* Time that VSTORE spends under 1.1 V, the sensitivity level, after the step
+let under = (v(VSTORE) lt 1.1)*(time gt 10.01u)
+meas tran t_under integ under from=10u to=3m
+let t_under_1v1_us = t_under*1e6
+print t_under_1v1_us
 .endc
 .end
