@@ -294,9 +294,9 @@ without it goes.
        (`make model`) finds no power from -18 to 0 dBm that settles under the trip + 25 mV at any
        corner. The transistor runs of `make power` (doc/power.md) find VSTORE held under the
        trip at -12 and -6 dBm after a start at 1.45 V with the shunt on, because the shunt gate
-       keeps its charge. The held bench (`make held`, doc/power.md) shows the same from a state
-       that a strong tone reaches: after a 40 uA feed steps down to 20 nA, VSTORE sits under the
-       trip at tt and under the trip + 25 mV at ss_cold for 30 us. That is listed in
+       keeps its charge. The held bench (`make held`, doc/power.md) starts from a state that a
+       strong tone can reach: after a 40 uA feed steps down to 50 nA, VSTORE stays under 1.1 V
+       for 58 us at tt and 346 us at ss_cold, and is back at the knee by 3 ms. That is listed in
        signoff/pending (limiter-held-low), and no row holds it.
    * - R23
      - An assist compared with R, or acting before dw_det has settled, holds the store low.

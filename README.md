@@ -79,10 +79,11 @@ strong_signal_wake and strong_signal_pd_wake). While VSTORE overshoots, the thin
 dw_clamp sees up to 1.90 V (own row thin_oxide_strong_signal, pending). At -12 and -6 dBm after
 the store has sat at 1.45 V with the shunt on, the limiter does not release and holds VSTORE
 under the trip, at tt and ss_cold for at least 12 us. The held bench starts from a state that a
-strong tone reaches (VSTORE settled under a 40 uA feed) and steps the feed down: at 20 nA VSTORE
-sits at 0.967 V at tt and 1.003 V at ss_cold, under the trip and under the trip + 25 mV, for the
-30 us of the run, because the coupling cap keeps the shunt gate up and the fall takes the restore
-sink's bias below 0 V (`make held` on af09010; doc/power.md, pending limiter-held-low).
+strong tone can reach (VSTORE settled under a 40 uA feed) and steps the feed down: the limiter
+releases only after tens of microseconds at tt and hundreds at ss_cold (VSTORE under 1.1 V for
+58 and 346 us at 50 nA), against the plan's 1 us, because the coupling cap keeps the shunt gate up
+and the fall takes the restore sink's bias below 0 V; it is back at the knee by 3 ms (`make held`
+on 6fa2c69; doc/power.md, pending limiter-held-low).
 
 The limiter (loop bench, its own sink at 10 nA) has a knee of 1.321, 1.361 and 1.330 V at tt,
 ss_cold and ff_hot, 40 uA at 1.353, 1.379 and 1.388 V, and a phase margin of 51.3, 78.7 and
@@ -163,7 +164,7 @@ netlists, and the rule scripts need a Python with the klayout module (`$PYTHON_E
 | `make test` | runs the known-answer cases in tests/cases (the trim search, the production trim, the model's fits and readers, the settle reader of the trim's transistor run), and the LU.b and wide-metal scripts on test layouts with known violations |
 | `make -j3 model` | runs the model bench at tt, ss_cold and ff_hot and at -22, -20 and -18 dBm, outside CI (about half an hour on six cores), and records the model's predictions in doc/data (model_predictions.md, power.csv, load.csv) |
 | `make power` | runs the sensitivity bench at -12 and -6 dBm at tt, ss_cold and ff_hot from 1.125 and 1.45 V, outside CI (six runs of about 15 minutes on six cores), for doc/power.md |
-| `make held` | runs the held bench (the limiter after a 40 uA feed steps down to 20 nA, 200 nA and 2 uA) at tt, ss_cold and ff_hot, outside CI (nine runs of a few seconds), for doc/power.md; CI runs it at 20 nA |
+| `make held` | runs the held bench (the limiter after a 40 uA feed steps down to 50 nA, 200 nA and 2 uA, for 3 ms) at tt, ss_cold and ff_hot, outside CI (nine runs of about 30 s), for doc/power.md; CI runs it at 50 nA |
 | `make sim` | runs the whole circuit at the typical corner and prints its figures |
 | `make check` | the test command: `make test`, then `signoff run` on every configuration in signoff/, failing unless it ends SIGNOFF PASS or SIGNOFF OPEN, and prints the CPU time of its runs in core-minutes |
 | `make trim-transistors` | runs the production trim once on transistors at tt, outside CI, and records it in doc/data/trim_tt.txt |

@@ -140,11 +140,12 @@ The missed figures stand in the pending list (signoff/pending) with their reason
   follows mostly through a coupling cap whose gain is below one, and VSTORE overshoots. The
   ripple figure is VSTORE still falling from that overshoot. While it overshoots, Xlk of
   dw_clamp sees more than the 1.5 V that thin oxide allows.
-- The limiter does not release when a strong signal weakens. After the store has sat at 1.45 V
-  with the shunt on, a -12 or -6 dBm tone holds VSTORE under the trip for at least 12 us at tt
-  and ss_cold, and after the store has settled under a 40 uA feed, a step down to 20 nA holds it
-  at 0.967 V at tt and 1.003 V at ss_cold for 30 us (schematic limiter and detector, `make held`
-  on af09010), because the shunt gate keeps its charge (doc/power.md). No row holds this case.
+- The limiter releases slowly when a strong signal weakens. After the store has sat at 1.45 V
+  with the shunt on, a -12 or -6 dBm tone holds VSTORE under the trip for at least the 12 us of
+  those runs at tt and ss_cold. After the store has settled under a 40 uA feed, a step down to
+  50 nA leaves VSTORE under 1.1 V for 58 us at tt and 346 us at ss_cold before the limiter lets
+  go (schematic limiter and detector, `make held` on 6fa2c69), against the plan's 1 us
+  (doc/power.md). No row holds this case.
 - The rectifier's own row misses at ss_cold against the 8 nA load budget, while the macro's
   own load at 1.1 V there is 1.64 nA.
 - Sensitivity at -24 dBm and the charge time are stretch rows and gate nothing.

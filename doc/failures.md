@@ -820,18 +820,20 @@ the tone's own current, so it was not tried.
 
 ## Limiter held under the knee after a strong feed
 
-The held bench (`make held` on af09010, doc/power.md) settles VSTORE under a 40 uA feed, the
-rectifier's current into the knee at 0 dBm, and then steps the feed down. At tt and ss_cold VSTORE
-stays 0.15 to 0.42 V under the knee for the 30 us of the run at 20 nA, 200 nA and 2 uA; at 20 nA it
-sits at 0.967 V at tt, under the trip of 0.997 V, and at 1.003 V at ss_cold, under the trip + 25 mV.
+The held bench (`make held` on 6fa2c69, doc/power.md) settles VSTORE under a 40 uA feed and then
+steps the feed down. At tt and ss_cold VSTORE stays 0.15 to 0.36 V under the knee for tens to
+hundreds of microseconds: under 1.1 V for 58 us at tt and 346 us at ss_cold at 50 nA, and in a
+scratch run at 20 nA for 82 and 488 us, at 0.966 V at tt, under the trip of 0.997 V. By 3 ms it is
+back at the knee at every corner. The plan's budget is a release within 1 us.
 
 Cause: the coupling cap Xcc keeps most of the 0.56 to 0.64 V between VSTORE and the shunt gate that
 the strong feed left, against 0.84 to 0.91 V at the knee, so the gate stops falling where the shunt
 takes the weaker feed. The sense is off there, the diode stack carries nothing, and the fall couples
-the restore sink's bias node a down to -0.06 to -0.24 V through Xlk's oxide, so the sink is off as
-well. The detector's bias node a is coupled below 0 V the same way (to -0.21 V).
+the restore sink's bias node a down to -0.06 to -0.24 V through Xlk's oxide, so the sink is off for
+tens of microseconds as well; after that its 31 to 170 pA moves the gate over hundreds of
+microseconds. The detector's bias node a is coupled below 0 V the same way (to -0.21 V).
 
 Not fixed: no design change has been tried, and it is listed in signoff/pending (limiter-held-low).
-A fix needs a pull-down on the gate that acts within microseconds whenever VSTORE sits under the
+A fix needs a pull-down on the gate that acts within a microsecond whenever VSTORE sits under the
 knee and is off at the knee, and bias nodes that a fall of VSTORE does not take below 0 V. A
-pull-down enabled by DET low would not cover it: DET stayed high in every one of these runs.
+pull-down enabled by DET low would not cover it: DET stayed high through every one of these falls.

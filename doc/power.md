@@ -63,59 +63,66 @@ same 12 us copy at ss_cold and -6 dBm read 0.914, 0.912, 0.912 and 0.911 V with 
 0.733 V from 1 to 12 us (1.144 V at the start), under the trip of 1.001 V there.
 
 So on transistors a power of -12 or -6 dBm does hold VSTORE under the trip after the store has
-sat at 1.45 V with the shunt on, at tt and ss_cold for at least 12 us and with no sign of release. A start
-with the gate at its 0 dBm level, lower than at 1.45 V, would fall less far, and these runs do
-not show how far. The held bench in the next section starts there. The limiter needs a restore that does not collapse with VSTORE. This is listed
-in signoff/pending (limiter-held-low), and no row holds it yet.
+sat at 1.45 V with the shunt on, at tt and ss_cold for at least 12 us, and these 12 us runs show
+no release. The held bench in the next section starts with the gate at its level under a 40 uA
+feed, lower than at 1.45 V, and runs for 3 ms; there VSTORE falls less far (to 0.966 V at tt on
+a 20 nA feed), and the gate is released, after tens of microseconds at tt and hundreds at ss_cold, far slower than
+the plan's 1 us. This is listed in signoff/pending (limiter-held-low), and no row holds it yet.
 
 ## Limiter after a strong feed weakens
 
 The start from 1.45 V above has the shunt gate at its DC level for a store held at 1.45 V by the
-bench (1.156 V at tt), higher than any tone gives it: the held bench below settles the store under
-40 uA, about what the rectifier gives into the knee at 0 dBm, and reads the gate at 0.753 V at tt.
-So the held bench asks the same question from a state that a strong tone does reach, on a DC feed
-in place of the rectifier (a feed that does not rise as VSTORE falls, unlike the rectifier), which
-makes each run a few seconds.
+bench (1.156 V at tt), higher than a tone gives it: the held bench below settles the store under
+40 uA, the current at which the limiter must hold VSTORE at 1.45 V or less, and reads the gate at
+0.753 V at tt. So the held bench asks the same question from a state that a strong tone can reach,
+on a DC feed in place of the rectifier (a feed that does not rise as VSTORE falls, unlike the
+rectifier), which makes each run about 30 s and lets it run for 3 ms.
 
-`make held` on af09010: VSTORE settled under 40 uA (1.392, 1.388 and 1.371 V at tt, ss_cold and
+`make held` on 6fa2c69: VSTORE settled under 40 uA (1.392, 1.388 and 1.371 V at tt, ss_cold and
 ff_hot, gate 0.753, 0.833 and 0.666 V), then the feed steps down at 10 us and the run goes on to
-40 us. TRIM at code 4 (trip 0.997 V at tt, 0.984 V at ss_cold, 1.013 V at ff_hot, doc/data/
+3 ms. TRIM at code 4 (trip 0.997 V at tt, 0.984 V at ss_cold, 1.013 V at ff_hot, doc/data/
 trim_codes.csv), TUNE at code 8, no tone. dw_rect and dw_tune are extracted, the other blocks
-schematic.
+schematic. The 20 nA rows come from a scratch run of the same deck that differed only in how it
+read the 40 us figures (an average over 39 to 40 us in place of the value at 40 us); at ff_hot
+20 nA is under the macro's own load and that run stopped at 133 us with a time step too small on
+the bank's plate node plate2.
 
-| Corner | Feed after the step | VSTORE at 40 us (V) | Slope over 30 to 40 us (mV/us) | Gate at 40 us (V) | Lowest restore bias a (V) | Lowest detector bias a (V) |
-|---|---|---|---|---|---|---|
-| tt | 20 nA | 0.967 | +0.09 | 0.416 | -0.237 | -0.167 |
-| tt | 200 nA | 1.085 | +2.04 | 0.495 | -0.211 | -0.112 |
-| tt | 2 uA | 1.233 | +4.87 | 0.579 | -0.144 | -0.023 |
-| ss_cold | 20 nA | 1.003 | -0.04 | 0.520 | -0.189 | -0.090 |
-| ss_cold | 200 nA | 1.089 | -0.03 | 0.593 | -0.134 | -0.021 |
-| ss_cold | 2 uA | 1.183 | +0.05 | 0.670 | -0.060 | +0.065 |
-| ff_hot | 20 nA | 1.039 | -1.59 | 0.000 | -0.199 | -0.209 |
-| ff_hot | 200 nA | 1.349 | +0.09 | 0.352 | -0.195 | -0.177 |
-| ff_hot | 2 uA | 1.364 | +0.02 | 0.469 | -0.166 | -0.089 |
+| Corner | Feed after the step | Lowest VSTORE (V) | VSTORE at 40 us (V) | Time under 1.1 V (us) | VSTORE at 3 ms (V) | Gate at 3 ms (V) | Lowest restore bias a (V) | Lowest detector bias a (V) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 20 nA | 0.966 | 0.967 | 82 | 1.319 | 0.365 | -0.239 | -0.168 |
+| tt | 50 nA | 1.002 | 1.011 | 58 | 1.325 | 0.430 | -0.233 | -0.152 |
+| tt | 200 nA | 1.060 | 1.086 | 34 | 1.330 | 0.488 | -0.212 | -0.113 |
+| tt | 2 uA | 1.163 | 1.236 | 0 | 1.338 | 0.577 | -0.145 | -0.023 |
+| ss_cold | 20 nA | 1.002 | 1.003 | 488 | 1.362 | 0.506 | -0.191 | -0.091 |
+| ss_cold | 50 nA | 1.037 | 1.037 | 346 | 1.362 | 0.540 | -0.171 | -0.067 |
+| ss_cold | 200 nA | 1.089 | 1.089 | 149 | 1.365 | 0.587 | -0.135 | -0.023 |
+| ss_cold | 2 uA | 1.182 | 1.183 | 0 | 1.369 | 0.666 | -0.060 | +0.064 |
+| ff_hot | 50 nA | 0.963 | 1.174 | 10 | 1.211 | 0.017 | -0.199 | -0.205 |
+| ff_hot | 200 nA | 1.003 | 1.350 | 4 | 1.348 | 0.353 | -0.195 | -0.179 |
+| ff_hot | 2 uA | 1.113 | 1.364 | 0 | 1.364 | 0.469 | -0.166 | -0.090 |
 
-- At tt and ss_cold the store does not return to the knee within 30 us at any of the three feeds:
-  it sits 0.15 to 0.42 V under it, flat at ss_cold and rising by 2 to 5 mV/us at tt at 200 nA and
-  2 uA. At 20 nA it sits under the trip at tt (0.967 V against 0.997 V) and under the trip + 25 mV
-  at ss_cold (1.003 V against 1.009 V). DET stays high in every run (it reads VSTORE at 40 us).
-- At ff_hot the gate is released: 200 nA and 2 uA return to the knee. At 20 nA the gate is at 0 V
-  and VSTORE still falls, because the macro's own load at ff_hot (37.3 nA at 1.1 V) is larger than
-  the feed; that run shows no limiter effect.
+- The limiter releases, but slowly. By 3 ms VSTORE is back at the knee (1.32 to 1.37 V) at every
+  corner and feed, except ff_hot at 50 nA, where the shunt gate is at 0 V and VSTORE settles at
+  1.211 V on the macro's own load. So in this bench no feed holds the settled VSTORE under the
+  trip + 25 mV. On the way, VSTORE stays under 1.1 V for up to 82 us at tt and 488 us at ss_cold,
+  and its lowest level is under the trip at tt at 20 nA (0.966 V against 0.997 V) and at ff_hot
+  at 50 nA (0.963 V against 1.013 V, within its 10 us under 1.1 V). The plan's budget is a release
+  within 1 us once VSTORE falls below the knee; it is missed by one to three decades at tt and
+  ss_cold. DET stays high through each of these falls (it reads VSTORE at 40 us).
 - Cause. The coupling cap Xcc keeps most of the difference between VSTORE and the gate that the
   strong feed left (0.64 V at tt, 0.56 V at ss_cold; 0.55 and 0.48 V at 40 us at 20 nA), so the
   gate falls with VSTORE only until the shunt takes the weaker feed, while a gate at the knee sits
-  0.84 to 0.91 V under VSTORE. The sense is off there,
-  the stack of eleven diodes carries nothing with under 0.05 V on each, and the restore sink, the
-  only path left, is off too: the fall couples its bias node a (gate of Xlk, whose oxide ties it to
-  VSTORE) down to -0.06 to -0.24 V, where the mirror gives nothing. The detector's own bias node a
-  is coupled down the same way, to -0.21 V. Even with a at its level, the restore sink (31 pA at
-  ss_cold, 170 pA at tt) would have to move about 20 fC, Xcc's 45 fF over the 0.36 V that VSTORE
-  must rise to reach the knee: about 0.7 ms at ss_cold and 0.1 ms at tt (an estimate from those
-  currents, not a run).
+  0.84 to 0.91 V under VSTORE. The sense is off there, the stack of eleven diodes carries nothing
+  with under 0.05 V on each, and the restore sink, the only path left, is off for tens of
+  microseconds as well: the fall couples its bias node a (gate of Xlk, whose oxide ties it to
+  VSTORE) down to -0.06 to -0.24 V, where the mirror gives nothing. The detector's own bias node
+  a is coupled down the same way, to -0.21 V. With a back at its level, the restore sink (31 pA
+  at ss_cold, 170 pA at tt) has to move about 20 fC, Xcc's 45 fF over the 0.36 V that VSTORE must
+  rise to reach the knee: about 0.7 ms at ss_cold and 0.1 ms at tt (an estimate from those
+  currents, not a run), the order of the times under 1.1 V above.
 - What a fix needs: a path that pulls the gate down whenever VSTORE sits under the knee, strong
-  enough to act within microseconds, yet off at the knee so that it neither moves the knee nor
+  enough to act within a microsecond, yet off at the knee so that it neither moves the knee nor
   loads VSTORE at 1.1 V, and bias nodes that a fall of VSTORE does not take below 0 V. No design
   change has been tried (Design failures, "Limiter held under the knee after a strong feed").
-  These runs have no PD pulse after the step.
-
+  These runs have no PD pulse after the step, and the start from 1.45 V of the previous section,
+  with its higher gate, was not run for 3 ms.
