@@ -128,6 +128,9 @@ that covers each finding today, and says where nothing does yet.
        it now is, so that the bench solves at 0 C) the sink falls below 10 nA 8.98 us after
        VSTORE falls below the knee at tt and 3.66 us at ff_hot; with the whole rectifier it had
        not released within 10 us at tt, and at the crossing ss_hot it does not with either.
+       ``held`` (a DC feed in place of the rectifier) steps a 40 uA feed down to 50 nA: VSTORE
+       stays under 1.1 V for 58 us at tt and 346 us at ss_cold before the gate is released
+       (`make held`, doc/power.md, signoff/pending limiter-held-low).
        The phase margin is met at tt, ss_cold and ff_hot (51.4, 78.6 and 52.9 degrees) and
        missed at the crossing ff_cold (39.2 degrees, signoff/pending).
    * - R3

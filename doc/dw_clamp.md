@@ -124,3 +124,12 @@ with gear at 50 ps, so the strong-signal figures do not depend on the integrator
 The DC figures come from the loop bench in the clean-clone CI run of 10a4c5d (schematic): knee
 1.321, 1.361 and 1.330 V, 40 uA at 1.353, 1.379 and 1.388 V and a phase margin of 51.3, 78.7 and
 52.9 degrees at tt, ss_cold and ff_hot.
+
+## Release after a strong signal
+
+The held bench settles VSTORE under a 40 uA feed and steps the feed down to a weaker tone's
+current. The gate is released only after tens of microseconds at tt and hundreds at ss_cold
+(VSTORE under 1.1 V for 58 and 346 us at 50 nA; `make held` on 6fa2c69), against the plan's
+1 us: Xcc keeps the gate up and the fall couples the restore sink's bias node a below 0 V through
+Xlk's oxide. doc/power.md has the figures and the cause, and signoff/pending lists it
+(limiter-held-low).
