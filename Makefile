@@ -109,7 +109,7 @@ power: netlists layout
 # LIMITER AFTER A STRONG SIGNAL
 # Outside CI. The held bench (a DC feed in place of the rectifier) settles the store under 40 uA
 # and steps the feed down to 50 nA, 200 nA and 2 uA at each corner for 3 ms. Nine runs of about
-# 30 s, recorded in doc/power.md from its log. CI runs it at 50 nA only.
+# 30 s, recorded in doc/power.md from its log. No row uses it, so signoff leaves it out of CI.
 HELD_OUT ?= build/held
 
 held: netlists layout

@@ -18,7 +18,8 @@ Q 40) lift the 50 ohm port to the coil's loss resistance, which the rectifier's 
 ## Results
 
 The figures below come from the clean-clone CI run of commit 322f60e (`.ci/run` with an empty
-HOME), which ended SIGNOFF OPEN for didwake and dw_rect and SIGNOFF PASS for dw_tune.
+HOME), which ended SIGNOFF OPEN for didwake and dw_rect and SIGNOFF PASS for dw_tune; the
+clean-clone CI run of 042ec56, on the same circuit, ended the same way with the same figures.
 Sensitivity and the resonances run on dw_rect and dw_tune as drawn and extracted (capacitance
 only) with the other blocks on the schematic, and so does every other bench of the macro, since
 signoff assembles the drawn cells wherever a layout exists. The model's two rows come from the
@@ -164,7 +165,7 @@ netlists, and the rule scripts need a Python with the klayout module (`$PYTHON_E
 | `make test` | runs the known-answer cases in tests/cases (the trim search, the production trim, the model's fits and readers, the settle reader of the trim's transistor run), and the LU.b and wide-metal scripts on test layouts with known violations |
 | `make -j3 model` | runs the model bench at tt, ss_cold and ff_hot and at -22, -20 and -18 dBm, outside CI (about half an hour on six cores), and records the model's predictions in doc/data (model_predictions.md, power.csv, load.csv) |
 | `make power` | runs the sensitivity bench at -12 and -6 dBm at tt, ss_cold and ff_hot from 1.125 and 1.45 V, outside CI (six runs of about 15 minutes on six cores), for doc/power.md |
-| `make held` | runs the held bench (the limiter after a 40 uA feed steps down to 50 nA, 200 nA and 2 uA, for 3 ms) at tt, ss_cold and ff_hot, outside CI (nine runs of about 30 s), for doc/power.md; CI runs it at 50 nA |
+| `make held` | runs the held bench (the limiter after a 40 uA feed steps down to 50 nA, 200 nA and 2 uA, for 3 ms) at tt, ss_cold and ff_hot, outside CI (nine runs of about 30 s), for doc/power.md; signoff runs no bench that no row uses, so CI does not run it |
 | `make sim` | runs the whole circuit at the typical corner and prints its figures |
 | `make check` | the test command: `make test`, then `signoff run` on every configuration in signoff/, failing unless it ends SIGNOFF PASS or SIGNOFF OPEN, and prints the CPU time of its runs in core-minutes |
 | `make trim-transistors` | runs the production trim once on transistors at tt, outside CI, and records it in doc/data/trim_tt.txt |
@@ -204,29 +205,32 @@ deck at tt ran 20 us of tone after its code search in 2562 s on one thread, with
 other ngspice runs sharing the 8 cores, about 127 s of CPU per simulated us. The sens transient
 alone on an idle machine has not been timed.
 
-In the clean-clone CI run of 322f60e (`.ci/run` with an empty HOME), with the runs sharing the
-8 cores, one thread each, the longest runs took these wall times (from the run folders' file
-times).
+In the clean-clone CI run of 042ec56 (`.ci/run` with an empty HOME, nothing else running on
+the machine), with the runs sharing the 8 cores, one thread each, the longest runs took these
+wall times (from the run folders' file times). The circuit is the one of 322f60e, and every
+figure of the results table came out the same.
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| clamp (4 us from 0 V, 2 us from the knee, 1.2 us after a PD release) | 21.9 min | 24.9 min | 21.3 min |
-| sens at -18 dBm | 19.8 min | 21.3 min | 18.0 min |
-| whole (ends 1.5 us after WAKE) | 7.9 min | 11.0 min | 5.5 min |
-| model | 10.1 min | | |
-| tune | | 8.5 min | |
-| loop | | 5.9 min | |
-| sens at -24 dBm (stretch) | 12.5 min | | |
+| clamp (4 us from 0 V, 2 us from the knee, 1.2 us after a PD release) | 20.0 min | 22.9 min | 19.4 min |
+| sens at -18 dBm | 15.9 min | 17.6 min | 15.7 min |
+| whole (ends 1.5 us after WAKE) | 6.5 min | 9.6 min | 4.3 min |
+| tune | | 7.3 min | |
+| loop | | 6.5 min | |
+| sens at -24 dBm (stretch) | 14.1 min | | |
 
-That run ended in 40 min 25 s on 8 cores, and `make check` printed 194.4 core-minutes of CPU for
-its sign-off runs, under the 200 core-minute aim. Two 12 us scratch runs for doc/power.md and a
-crossing run shared the machine for its first 25 minutes, so its wall times read somewhat long.
-At that CPU a 2-core machine would need about 1 h 40 min for the sign-off runs, within its two
-hours. The whole run at ss_cold now ends at WAKE (11 min, against 31 to 36 min before), but CI
-still misses the 30-minute aim. The spec check took 32.8 min, since the eight cores are full for
-most of it and the clamp bench at ss_cold, whose PD release added 1.2 us of tone, ends last. The
-planted faults then take 6.2 min more, because signoff runs them after the spec check, and the
-rectifier fault reruns the model bench.
+That run ended in 39 min 8 s on 8 cores, and `make check` printed 206.3 core-minutes of CPU for
+its sign-off runs, over the 200 core-minute aim (the run of 322f60e, with two scratch runs on the
+machine, printed 194.4 for the same benches, so the figure moves by several percent from run to
+run). The CPU is held by the RF transients: the three clamp runs and the four sens runs take
+about 62 and 63 minutes between them, at about 127 s of CPU per simulated microsecond of tone
+(gear, reltol 1e-4, 50 ps step). The whole run at ss_cold, which ends at WAKE, took 9.6 min,
+against 31 to 36 min before it did. At that CPU a 2-core machine would need about 1 h 45 min for
+the sign-off runs, within its two hours but with little to spare. CI also misses the 30-minute
+aim: the spec check took 30.8 min, since the eight cores are full for most of it and the clamp
+bench at ss_cold ends last, and the planted faults then take 6.9 min more, because signoff runs
+them after the spec check and the rectifier fault reruns the model bench. The held bench is not
+in these times: signoff runs no bench that no row uses (the diode, charge and held benches).
 
 ## Layout of the repository
 
