@@ -72,7 +72,7 @@ meas tran vstore_end_v avg v(VSTORE) from=2.9m to=3m
 meas tran gate_end_v avg v(xdut.xclamp.g) from=2.9m to=3m
 
 * Time that VSTORE spends under 1.1 V, the sensitivity level, after the step
-let under = (v(VSTORE) lt 1.1)*(time gt 10.01u)
+let under = v(VSTORE) lt 1.1
 meas tran t_under integ under from=10u to=3m
 let t_under_1v1_us = t_under*1e6
 print t_under_1v1_us

@@ -130,7 +130,7 @@ that covers each finding today, and says where nothing does yet.
        not released within 10 us at tt, and at the crossing ss_hot it does not with either.
        ``held`` (a DC feed in place of the rectifier) steps a 40 uA feed down to 50 nA: VSTORE
        stays under 1.1 V for 58 us at tt and 346 us at ss_cold before the gate is released
-       (`make held`, doc/power.md, signoff/pending limiter-held-low).
+       (`make held` on 6fa2c69, doc/power.md, signoff/pending limiter-held-low).
        The phase margin is met at tt, ss_cold and ff_hot (51.4, 78.6 and 52.9 degrees) and
        missed at the crossing ff_cold (39.2 degrees, signoff/pending).
    * - R3
@@ -297,9 +297,8 @@ without it goes.
        (`make model`) finds no power from -18 to 0 dBm that settles under the trip + 25 mV at any
        corner. The transistor runs of `make power` (doc/power.md) find VSTORE held under the
        trip at -12 and -6 dBm after a start at 1.45 V with the shunt on, because the shunt gate
-       keeps its charge. The held bench (`make held`, doc/power.md) starts from a state that a
-       strong tone can reach: after a 40 uA feed steps down to 50 nA, VSTORE stays under 1.1 V
-       for 58 us at tt and 346 us at ss_cold, and is back at the knee by 3 ms. That is listed in
+       keeps its charge. From a state that a strong tone can reach, ``held`` shows the gate
+       released only after tens to hundreds of microseconds (R2). That is listed in
        signoff/pending (limiter-held-low), and no row holds it.
    * - R23
      - An assist compared with R, or acting before dw_det has settled, holds the store low.

@@ -165,7 +165,7 @@ netlists, and the rule scripts need a Python with the klayout module (`$PYTHON_E
 | `make test` | runs the known-answer cases in tests/cases (the trim search, the production trim, the model's fits and readers, the settle reader of the trim's transistor run), and the LU.b and wide-metal scripts on test layouts with known violations |
 | `make -j3 model` | runs the model bench at tt, ss_cold and ff_hot and at -22, -20 and -18 dBm, outside CI (about half an hour on six cores), and records the model's predictions in doc/data (model_predictions.md, power.csv, load.csv) |
 | `make power` | runs the sensitivity bench at -12 and -6 dBm at tt, ss_cold and ff_hot from 1.125 and 1.45 V, outside CI (six runs of about 15 minutes on six cores), for doc/power.md |
-| `make held` | runs the held bench (the limiter after a 40 uA feed steps down to 50 nA, 200 nA and 2 uA, for 3 ms) at tt, ss_cold and ff_hot, outside CI (nine runs of about 30 s), for doc/power.md; signoff runs no bench that no row uses, so CI does not run it |
+| `make held` | runs the held bench (the limiter after a 40 uA feed steps down to 50 nA, 200 nA and 2 uA, for 3 ms) at tt, ss_cold and ff_hot, outside CI (nine runs of about 30 s), for doc/power.md |
 | `make sim` | runs the whole circuit at the typical corner and prints its figures |
 | `make check` | the test command: `make test`, then `signoff run` on every configuration in signoff/, failing unless it ends SIGNOFF PASS or SIGNOFF OPEN, and prints the CPU time of its runs in core-minutes |
 | `make trim-transistors` | runs the production trim once on transistors at tt, outside CI, and records it in doc/data/trim_tt.txt |
