@@ -28,7 +28,7 @@ is listed in signoff/pending with its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Sensitivity, VSTORE at -18 dBm | at least 1.1 V | 1.213 V | 1.116 V | 1.912 V |
+| Sensitivity, VSTORE at -18 dBm | at least 1.1 V | 1.213 V | 1.116 V | above 1.28 V (model 1.351 V) |
 | Lowest resonance | at most 840 MHz | 794.1 MHz | 767.4 MHz | 823.7 MHz |
 | Highest resonance | at least 990 MHz | 1022.2 MHz | 1000.0 MHz | 1046.0 MHz |
 | Threshold after trim at 27 C | 0.9 to 1.1 V | 0.997 V | 1.001 V | 1.026 V |
@@ -56,12 +56,17 @@ is listed in signoff/pending with its reason.
 
 The sensitivity bench runs twice, from 1.06 and 1.14 V, and reads the level where the slope of
 VSTORE crosses zero. At ss_cold its slopes were +0.17 and -0.07 mV/us at 1.061 and 1.140 V, so
-the figure is an interpolation. At tt (+1.72 and +0.81 mV/us at 1.068 and 1.145 V) and ff_hot it
-is an extrapolation above the upper window. The load at 1.1 V read by the same bench is
-6.83 nA at tt, 1.64 nA at ss_cold and 37.3 nA at ff_hot. A long run at tt was compared with it on the blocks of 3a83833 (the bank as drawn now, the
-first rectifier), where the bench read 1.120 V: started at 1.12 V with the tone on, VSTORE fell
-steadily by 0.06 to 0.08 mV/us over 20 us (windows 2.5 to 20 us), which by the two runs' slopes
-puts the settled level about 7 mV lower, near 1.113 V (scratch copy of the sens deck).
+the figure is an interpolation. At tt (+1.72 and +0.81 mV/us at 1.068 and 1.145 V) it is an
+extrapolation above the upper window, still under the limiter's knee. At ff_hot both runs were
+still rising (+30.9 and +28.0 mV/us at 1.218 and 1.282 V), and the bench's zero crossing of
+1.912 V lies far past the knee (1.330 V), where the limiter takes over, so it is not a settled
+level. The table gives VSTORE there as above 1.28 V, and the model bench settles it at 1.351 V
+(sens and model at ff_hot on fb8601a, the circuit of 322f60e). The load at 1.1 V read by the
+same bench is 6.83 nA at tt, 1.64 nA at ss_cold and 37.3 nA at ff_hot. A long run at tt was
+compared with it on the blocks of 3a83833 (the bank as drawn now, the first rectifier), where
+the bench read 1.120 V: started at 1.12 V with the tone on, VSTORE fell steadily by 0.06 to 0.08
+mV/us over 20 us (windows 2.5 to 20 us), which by the two runs' slopes puts the settled level
+about 7 mV lower, near 1.113 V (scratch copy of the sens deck).
 
 The whole run's tone starts at the trip + 25 mV on its own operating point, with the stage
 nodes on that level's distribution and the detector held un-tripped, and ends 1.5 us after WAKE.

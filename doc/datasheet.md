@@ -96,21 +96,21 @@ A blank cell is a corner that the row is not held at.
 
 | Parameter | Condition | Limit | tt | ss_cold | ff_hot | Source | Run |
 |---|---|---|---|---|---|---|---|
-| VSTORE (sensitivity) | -18 dBm, nominal coil, code nearest resonance | at least 1.1 V | 1.213 V | 1.116 V | 1.912 V | E+S | 322f60e CI, sens |
+| VSTORE (sensitivity) | -18 dBm, nominal coil, code nearest resonance | at least 1.1 V | 1.213 V | 1.116 V | above 1.28 V (E+S), 1.351 V (M) | E+S, and M at ff_hot | 322f60e CI, sens; ff_hot fb8601a sens and model |
 | VSTORE (sensitivity, stretch) | -24 dBm | at least 1.1 V | 0.806 V, missed | | | E+S | 322f60e CI, sens |
 | Load on VSTORE | 1.1 V, from the same bench | | 6.83 nA | 1.64 nA | 37.3 nA | E+S | 322f60e CI, sens |
 | Lowest resonance | code 15 | at most 840 MHz | 794.1 MHz | 767.4 MHz | 823.7 MHz | E+S | 322f60e CI, tune |
 | Highest resonance | code 0 | at least 990 MHz | 1022.2 MHz | 1000.0 MHz | 1046.0 MHz | E+S | 322f60e CI, tune |
 | Bank span | code 0 to code 15 at 915 MHz | at least 503 fF | 797.0 fF | 884.5 fF | 709.5 fF | E (dw_tune) | 322f60e CI, bank |
 | Bank gates settled | VDD from 0 V in 10 us, code 15, within 50 mV | at most 1 ms | 286 us | 355 us | 104 us | E+S | 322f60e CI, tune_drive |
-| Threshold before trim | code 4 | | 0.997 V | 0.985 V | 1.026 V | E+S | 322f60e CI, trim |
-| Threshold after trim at 27 C | nearest code | 0.9 to 1.1 V | 0.997 V | 1.001 V | 1.026 V | E+S | 322f60e CI, trim |
-| Threshold after trim, mismatch | 10 samples | 0.9 to 1.1 V | 0.988 to 1.016 V | 0.988 to 1.002 V | 0.974 to 1.027 V | E+S | 322f60e CI, trim |
-| Threshold sigma before trim | 10 samples | | 10.5 mV | | | E+S | 322f60e CI, trim |
+| Threshold before trim | DET rising on a 1 mV/us ramp, code 4 | | 0.997 V | 0.985 V | 1.026 V | E+S | 322f60e CI, trim |
+| Threshold after trim at 27 C | the same reading, nearest code | 0.9 to 1.1 V | 0.997 V | 1.001 V | 1.026 V | E+S | 322f60e CI, trim |
+| Threshold after trim, mismatch | the same reading, 10 samples | 0.9 to 1.1 V | 0.988 to 1.016 V | 0.988 to 1.002 V | 0.974 to 1.027 V | E+S | 322f60e CI, trim |
+| Threshold sigma before trim | the same reading, 10 samples | | 10.5 mV | | | E+S | 322f60e CI, trim |
 | VSTORE current, armed | VSTORE at 1.0 V, no tone | at most 10 nA | 4.70 nA | | | E+S | 322f60e CI, istore |
 | Host current, armed | worse of codes 0 and 15 | at most 50 nA | | | 20.3 nA | E+S | 322f60e CI, ihost |
 | Host current, PD | worse of codes 0 and 15 | at most 50 nA | | | 23.1 nA | E+S | 322f60e CI, ihost |
-| WAKE delay | VSTORE stepped to threshold + 20 mV | at most 50 us | 0.96 us | 2.05 us | 9.27 us | E+S | 322f60e CI, wake |
+| WAKE delay | VSTORE held 50 mV under the trip with the detector biased, then stepped to 20 mV above it | at most 50 us | 0.96 us | 2.05 us | 9.27 us | E+S | 322f60e CI, wake |
 | WAKE during start-up | VSTORE ramped from 0 to 0.8 V | at most 0.1 V | 0.78 uV | 0.43 uV | 5.7 uV | E+S | 322f60e CI, startup |
 | Whole circuit | -18 dBm, WAKE then PD (1 = yes) | 1 | 1 | 1 | 1 | E+S | 322f60e CI, whole |
 | VSTORE at 0 dBm | from 0 V, from the knee and after a 200 ns PD release | at most 1.5 V | 2.003 V, missed | 2.079 V, missed | 1.970 V, missed | E+S | 322f60e CI, clamp |
@@ -118,8 +118,8 @@ A blank cell is a corner that the row is not held at.
 | WAKE from VSTORE at 0 V | 0 dBm (1 = yes) | 1 | 1 | 1 | 1 | E+S | 322f60e CI, clamp |
 | WAKE after a PD release | 0 dBm (1 = yes) | 1 | 1 | 1 | 1 | E+S | 322f60e CI, clamp |
 | Largest thin-oxide device voltage | 0 dBm | at most 1.5 V | 1.859 V, missed | 1.852 V, missed | 1.904 V, missed | E+S | 322f60e CI, clamp |
-| Limiter knee | 10 nA into VSTORE | | 1.321 V | 1.361 V | 1.330 V | E+S | 322f60e CI, loop |
-| VSTORE under the limiter | 40 uA into VSTORE | | 1.353 V | 1.379 V | 1.388 V | E+S | 322f60e CI, loop |
+| Limiter knee | the limiter's own sink at 10 nA | | 1.321 V | 1.361 V | 1.330 V | E+S | 322f60e CI, loop |
+| VSTORE under the limiter | the limiter's own sink at 40 uA | | 1.353 V | 1.379 V | 1.388 V | E+S | 322f60e CI, loop |
 | Limiter phase margin | worst loop cut | at least 45 degrees | 51.3 | 78.7 | 52.9 | E+S | 322f60e CI, loop |
 | Rectifier current into 1.1 V | 0.39 V at RFX | at least 8 nA | 122.8 nA | 5.60 nA, missed | 1309 nA | E (dw_rect) | 322f60e CI, rect |
 | Model against transistors | VSTORE at -20 dBm | at most 10% | 0.3% (1.140 V against 1.136 V) | | | M and E+S | 322f60e CI, model |
@@ -127,12 +127,19 @@ A blank cell is a corner that the row is not held at.
 
 The sensitivity bench reads the settled level from two runs, started at 1.06 and 1.14 V, as the
 level where the slope of VSTORE crosses zero. At ss_cold this is an interpolation between the
-two runs, and at tt and ff_hot an extrapolation above the upper one. The limiter's knee and the
-level at 40 uA come from the loop bench, which keeps of the rectifier only its output network.
-The limiter phase margin, the bank gates' settling, the two WAKE rows at 0 dBm, the thin-oxide
-voltage, the bank span and the rectifier current are our own rows, not the specification's. The
-bank span and the rectifier current are held in the configurations of the drawn dw_tune and
-dw_rect, the others in the macro's.
+two runs, and at tt an extrapolation above the upper one that stays under the limiter's knee.
+An extrapolation past the knee is not a settled level, since the limiter takes over there. At
+ff_hot both runs were still rising, by +30.9 and +28.0 mV/us at 1.218 and 1.282 V, and the
+bench's own figure of 1.912 V lies far past the knee (1.330 V). The table therefore gives VSTORE
+there as above 1.28 V, with the model's settled level of 1.351 V, just above the knee. Both come
+from runs of the sens and model benches at ff_hot on fb8601a, on the circuit of 322f60e.
+
+The limiter's knee and the level at 40 uA come from the loop bench, which keeps of the rectifier
+only its output network. WAKE comes later than the WAKE delay row when VSTORE rises from 0 V
+after PD (WAKE delay, under Threshold and trim). The limiter phase margin, the bank gates'
+settling, the two WAKE rows at 0 dBm, the thin-oxide voltage, the bank span and the rectifier
+current are our own rows, not the specification's. The bank span and the rectifier current are
+held in the configurations of the drawn dw_tune and dw_rect, the others in the macro's.
 
 The missed figures stand in the pending list (signoff/pending) with their reasons:
 - VSTORE at 0 dBm misses at every corner, and its ripple at tt and ff_hot. When a 0 dBm tone
@@ -151,6 +158,15 @@ The missed figures stand in the pending list (signoff/pending) with their reason
 - Sensitivity at -24 dBm and the charge time are stretch rows and gate nothing.
 
 ## Threshold and trim
+
+The threshold is the level of VSTORE at which DET rises while VSTORE ramps up at 1 mV/us through
+10 kohm, and the production trim reads it the same way. The threshold figures of this datasheet
+are read so, and a static trip is named as such. The threshold lies above the static trip by the
+detector's lag, 25 to 30 mV at ss. At ss, 1.08 V and 27 C, scratch ramps on fb8601a (dw_rect and
+dw_tune extracted, the other blocks schematic) read trim codes 5 and 6 at 1.000 and 1.042 V at 1
+mV/us, and at 0.975 and 1.012 V at 1 uV/us, close to static. A trim by the static trip would
+therefore keep code 6 there instead of code 5, and WAKE would then come too late after a PD
+release (below).
 
 The threshold error against 1.0 V in the 322f60e CI run is as follows:
 
@@ -207,6 +223,32 @@ is 64 mV at ss_cold, and at ff_hot code 4 reads 8 mV below code 3. Since the tri
 code and keeps the nearest, neither harms the trimmed threshold, but the residual error at
 ss_cold can reach 32 mV when 1.0 V falls in the middle of that step.
 
+### WAKE delay
+
+The WAKE delay row is measured from a level held below the trip. The wake bench reads the trip
+at the middle trim code on a ramp of 20 uV/us. It releases PD at 2 us, holds VSTORE 50 mV under
+the trip from 20 to 200 us, so that the detector's bias has settled, and then steps it to 20 mV
+above the trip in 100 ns. WAKE counts as valid at 0.9 VDD.
+
+When VSTORE rises from 0 V after PD, WAKE comes later, because the detector's bias overshoots
+while it settles on the oxide capacitance of its tunnelling device, and the faster the rise, the
+longer the delay. Scratch runs on fb8601a (a deck derived from the wake deck, tuning code 6,
+dw_rect and dw_tune extracted, the other blocks schematic) released PD, drove VSTORE from 0 V
+through 100 ohm to the threshold after trim + 20 mV and held it there. WAKE reached 0.9 VDD this
+long after VSTORE passed that level:
+
+| Corner | Trim code | Level | Rise in 10 us | Rise in 100 us | Rise in 400 us |
+|---|---|---|---|---|---|
+| tt | 4 | 1.017 V | 14.3 us | 10.4 us | -0.5 us |
+| ss_cold | 5 | 1.021 V | 17.0 us | 13.3 us | 0.9 us |
+| ff_hot | 4 | 1.046 V | 8.8 us | 5.1 us | -2.3 us |
+| ss_cold, trimmed by the static trip | 6 | 1.032 V | 59.2 us | 55.4 us | 46.6 us |
+
+A negative time means that WAKE rose while VSTORE was still on its way to the level. The first
+three rows take the trim code and the threshold after trim of the 322f60e CI run. The last row
+is a part trimmed by the static trip, at the static trip of code 6 at 0 C (1.012 V on a 10 uV/us
+ramp) + 20 mV, and there WAKE comes later than the 50 us of the row for the two faster rises.
+
 ## Production trim
 
 Each part is trimmed once, at 27 C, in two steps. The tuning code comes first, with the
@@ -220,7 +262,8 @@ threshold at the middle trim code 4:
    middle codes gave the higher VSTORE, and the lower code if both are equal.
 
 The threshold trim follows:
-1. Read the threshold of each of the eight trim codes.
+1. Read the threshold of each of the eight trim codes, as the level at which DET rises while
+   VSTORE ramps up at 1 mV/us.
 2. Keep the code whose threshold lies nearest to 1.0 V. Of two codes equally near, the lower is
    kept.
 3. A code that never trips, or trips above 2 V, fails the part.
