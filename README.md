@@ -225,17 +225,21 @@ figure of the results table came out the same.
 | sens at -24 dBm (stretch) | 14.1 min | | |
 
 That run ended in 39 min 8 s on 8 cores, and `make check` printed 206.3 core-minutes of CPU for
-its sign-off runs, over the 200 core-minute aim (the run of 322f60e, with two scratch runs on the
-machine, printed 194.4 for the same benches, so the figure moves by several percent from run to
-run). The CPU is held by the RF transients: the three clamp runs and the four sens runs take
+its sign-off runs, over the 200 core-minute aim (the run of 322f60e, with two scratch runs on
+the machine, printed 194.4 for the same benches, so the figure moves by several percent from run
+to run). The CPU is held by the RF transients: the three clamp runs and the four sens runs take
 about 62 and 63 minutes between them, at about 127 s of CPU per simulated microsecond of tone
 (gear, reltol 1e-4, 50 ps step). The whole run at ss_cold, which ends at WAKE, took 9.6 min,
 against 31 to 36 min before it did. At that CPU a 2-core machine would need about 1 h 45 min for
-the sign-off runs, within its two hours but with little to spare. CI also misses the 30-minute
-aim: the spec check took 30.8 min, since the eight cores are full for most of it and the clamp
-bench at ss_cold ends last, and the planted faults then take 6.9 min more, because signoff runs
-them after the spec check and the rectifier fault reruns the model bench. The held bench is not
-in these times: signoff runs no bench that no row uses (the diode, charge and held benches).
+the sign-off runs, within its two hours but with little to spare. The clean-clone CI run of
+c400127, on the same circuit and benches, gave the same figures but took 53 min 8 s and 289.0
+core-minutes, with every RF bench about 40% slower (clamp at ss_cold 32 min, sens at ss_cold 24
+min, whole at ss_cold 14 min), and at that CPU a 2-core machine would need about 2 h 25 min. CI
+also misses the 30-minute aim: in the run of 042ec56 the spec check took 30.8 min, since the
+eight cores are full for most of it and the clamp bench at ss_cold ends last, and the planted
+faults then take 6.9 min more, because signoff runs them after the spec check and the rectifier
+fault reruns the model bench. The held bench is not in these times: signoff runs no bench that
+no row uses (the diode, charge and held benches).
 
 ## Layout of the repository
 

@@ -162,11 +162,10 @@ The missed figures stand in the pending list (signoff/pending) with their reason
 The threshold is the level of VSTORE at which DET rises while VSTORE ramps up at 1 mV/us through
 10 kohm, and the production trim reads it the same way. The threshold figures of this datasheet
 are read so, and a static trip is named as such. The threshold lies above the static trip by the
-detector's lag, 25 to 30 mV at ss. At ss, 1.08 V and 27 C, scratch ramps on fb8601a (dw_rect and
-dw_tune extracted, the other blocks schematic) read trim codes 5 and 6 at 1.000 and 1.042 V at 1
-mV/us, and at 0.975 and 1.012 V at 1 uV/us, close to static. A trim by the static trip would
-therefore keep code 6 there instead of code 5, and WAKE would then come too late after a PD
-release (below).
+detector's lag. At ss, 1.08 V and 27 C, scratch ramps on fb8601a (dw_rect and dw_tune extracted,
+the other blocks schematic) read trim codes 5 and 6 at 1.000 and 1.042 V at 1 mV/us, and at
+0.975 and 1.012 V at 1 uV/us, close to static. A trim by the static trip would therefore keep
+code 6 there instead of code 5, and WAKE would then come too late after a PD release (below).
 
 The threshold error against 1.0 V in the 322f60e CI run is as follows:
 
@@ -247,7 +246,8 @@ long after VSTORE passed that level:
 A negative time means that WAKE rose while VSTORE was still on its way to the level. The first
 three rows take the trim code and the threshold after trim of the 322f60e CI run. The last row
 is a part trimmed by the static trip, at the static trip of code 6 at 0 C (1.012 V on a 10 uV/us
-ramp) + 20 mV, and there WAKE comes later than the 50 us of the row for the two faster rises.
+ramp, scratch ramp on fb8601a) + 20 mV, and there WAKE comes later than the 50 us of the row for
+the two faster rises.
 
 ## Production trim
 
@@ -262,8 +262,8 @@ threshold at the middle trim code 4:
    middle codes gave the higher VSTORE, and the lower code if both are equal.
 
 The threshold trim follows:
-1. Read the threshold of each of the eight trim codes, as the level at which DET rises while
-   VSTORE ramps up at 1 mV/us.
+1. Read the threshold of each of the eight trim codes on the rising ramp given under Threshold
+   and trim.
 2. Keep the code whose threshold lies nearest to 1.0 V. Of two codes equally near, the lower is
    kept.
 3. A code that never trips, or trips above 2 V, fails the part.
