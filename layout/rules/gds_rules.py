@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import sys
 import xml.etree.ElementTree as ElementTree
@@ -72,3 +73,13 @@ def report(counts, figures):
     if figures:
         for rule, count in counts.items():
             print(f"{rule.lower().replace('.', '_')} = {count}")
+
+
+def disc(radius, corners=256):
+    """A disc of the radius in database units, for growing shapes by a distance. Its corners are
+    rounded toward the centre, so it lies inside the circle and reaches it on both axes."""
+    points = []
+    for step in range(corners):
+        angle = 2 * math.pi * step / corners
+        points.append(db.Point(int(radius * math.cos(angle)), int(radius * math.sin(angle))))
+    return db.Polygon(points)

@@ -1,21 +1,8 @@
-import math
+from gds_rules import Layout, arguments, disc, report
 
-import klayout.db as db
-
-from gds_rules import Layout, arguments, report
-
+# Through the disc, which lies inside its circle, the check is strict by at most 3 nm, and
+# nothing beyond 20 um reads as covered.
 REACH_UM = 20.0
-DISC_CORNERS = 256
-
-
-def disc(radius):
-    # Corners are rounded toward the centre to keep the disc inside the circle. The check is
-    # then strict by at most 3 nm, and nothing beyond 20 um reads as covered.
-    points = []
-    for step in range(DISC_CORNERS):
-        angle = 2 * math.pi * step / DISC_CORNERS
-        points.append(db.Point(int(radius * math.cos(angle)), int(radius * math.sin(angle))))
-    return db.Polygon(points)
 
 
 def main():

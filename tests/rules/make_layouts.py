@@ -11,6 +11,8 @@ PSD = (14, 0)
 NWELL = (31, 0)
 NBULAY = (32, 0)
 METALS = {"M1": (8, 0), "M2": (10, 0), "M3": (30, 0), "M4": (50, 0), "M5": (67, 0)}
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
 TOPMETAL2 = (134, 0)
 
 # wider than, least space, a legal space below it (um)
@@ -125,6 +127,51 @@ def topmetal_violations(sheet):
     pair(sheet, cell, TOPMETAL2, 30, 6, 4.0, 60, narrow=2)
 
 
+# TOPVIA1 ENCLOSURE
+# Each via is 0.42 um square at (x, 0). Its enclosure on the metal under test is given side by
+# side (left, bottom, right, top); the other metal encloses it by 1 um.
+def topvia(sheet, cell, x, metal, left, bottom, right, top):
+    sheet.box(cell, TOPVIA1, x, 0, x + 0.42, 0.42)
+    other = TOPMETAL1 if metal == METALS["M5"] else METALS["M5"]
+    sheet.box(cell, other, x - 1, -1, x + 1.42, 1.42)
+    sheet.box(cell, metal, x - left, -bottom, x + 0.42 + right, 0.42 + top)
+
+
+def notched(sheet, cell, x, metal, gap):
+    # The metal's notch has its corner gap um right of and above the via's top right corner,
+    # 0.5 um on every straight side.
+    sheet.box(cell, TOPVIA1, x, 0, x + 0.42, 0.42)
+    other = TOPMETAL1 if metal == METALS["M5"] else METALS["M5"]
+    sheet.box(cell, other, x - 1, -1, x + 1.42, 1.42)
+    sheet.box(cell, metal, x - 0.5, -0.5, x + 0.42 + gap, 0.92)
+    sheet.box(cell, metal, x + 0.42 + gap, -0.5, x + 0.92, 0.42 + gap)
+
+
+def topvia_clean(sheet):
+    cell = sheet.cell("tv1_clean", 0, 480)
+    m5, tm1 = METALS["M5"], TOPMETAL1
+    topvia(sheet, cell, 0, m5, 0.10, 0.10, 0.10, 0.10)
+    notched(sheet, cell, 5, m5, 0.08)
+    topvia(sheet, cell, 10, tm1, 0.42, 0.42, 0.42, 0.42)
+    notched(sheet, cell, 15, tm1, 0.30)
+
+
+def topvia_violations(sheet):
+    cell = sheet.cell("tv1_violations", 0, 490)
+    m5, tm1 = METALS["M5"], TOPMETAL1
+
+    # Metal5: one side 0.095 um, the notch's corner 0.085 um off, and a via wholly off its Metal5
+    topvia(sheet, cell, 0, m5, 0.10, 0.10, 0.095, 0.10)
+    notched(sheet, cell, 5, m5, 0.06)
+    sheet.box(cell, TOPVIA1, 10, 0, 10.42, 0.42)
+    sheet.box(cell, tm1, 9, -1, 11.42, 1.42)
+    sheet.box(cell, m5, 10.6, -1, 12, 1.42)
+
+    # TopMetal1: one side 0.40 um, and a via that sticks out of its TopMetal1 by 0.2 um
+    topvia(sheet, cell, 15, tm1, 0.42, 0.42, 0.40, 0.42)
+    topvia(sheet, cell, 20, tm1, 0.42, 0.42, -0.2, 0.42)
+
+
 def main():
     folder = sys.argv[1] if len(sys.argv) > 1 else "build/rules"
     os.makedirs(folder, exist_ok=True)
@@ -135,11 +182,13 @@ def main():
         for index, level in enumerate(METALS):
             metal_clean(sheet, level, 200 + 40 * index, rotated=level == "M3")
         topmetal_clean(sheet)
+        topvia_clean(sheet)
         if with_violations:
             latchup_violations(sheet)
             for index, level in enumerate(METALS):
                 metal_violations(sheet, level, 200 + 40 * index)
             topmetal_violations(sheet)
+            topvia_violations(sheet)
         sheet.write(os.path.join(folder, f"{name}.gds"))
         print(f"wrote {folder}/{name}.gds")
 

@@ -5,11 +5,11 @@ import sys
 import tempfile
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-SCRIPTS = {name: os.path.join(ROOT, "layout", "rules", f"{name}.py") for name in ("lu_b", "wide_metal")}
+SCRIPTS = {name: os.path.join(ROOT, "layout", "rules", f"{name}.py") for name in ("lu_b", "wide_metal", "via_enclosure")}
 
 # Counts in rules_violations.gds. Every rule also has near misses there and in rules_clean.gds,
 # which must not be counted.
-EXPECTED = {"LU.b": 3, "TM2.bR": 2}
+EXPECTED = {"LU.b": 3, "TM2.bR": 2, "TV1.c": 3, "TV1.d": 2}
 EXPECTED.update({f"M{level}.e": 2 for level in range(1, 6)})
 EXPECTED.update({f"M{level}.f": 1 for level in range(1, 6)})
 

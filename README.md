@@ -167,7 +167,7 @@ netlists, and the rule scripts need a Python with the klayout module (`$PYTHON_E
 | `make pictures` | renders the two layouts into doc/dw_rect_layout.png and doc/dw_tune_layout.png, which are committed |
 | `make datasheet-data` | runs the tune and trim benches through signoff, outside CI (about half an hour on two cores), and records the resonances and thresholds in doc/data with the commands and commit |
 | `make plots` | draws the datasheet's plots (doc/plot_*.png, committed) from the records in doc/data |
-| `make test` | runs the known-answer cases in tests/cases (the trim search, the production trim, the model's fits and readers, the settle reader of the trim's transistor run), and the LU.b and wide-metal scripts on test layouts with known violations |
+| `make test` | runs the known-answer cases in tests/cases (the trim search, the production trim, the model's fits and readers, the settle reader of the trim's transistor run), and the LU.b, wide-metal and TopVia1 enclosure scripts on test layouts with known violations |
 | `make -j3 model` | runs the model bench at tt, ss_cold and ff_hot and at -22, -20 and -18 dBm, outside CI (about half an hour on six cores), and records the model's predictions in doc/data (model_predictions.md, power.csv, load.csv) |
 | `make power` | runs the sensitivity bench at -12 and -6 dBm at tt, ss_cold and ff_hot from 1.125 and 1.45 V, outside CI (six runs of about 15 minutes on six cores), for doc/power.md |
 | `make held` | runs the held bench (the limiter after a 40 uA feed steps down to 50 nA, 200 nA and 2 uA, for 3 ms) at tt, ss_cold and ff_hot, outside CI (nine runs of about 30 s), for doc/power.md |
@@ -180,6 +180,25 @@ netlists, and the rule scripts need a Python with the klayout module (`$PYTHON_E
 While signoff/pending lists rows that are not met and parts that are not built, the check ends
 SIGNOFF OPEN.
 
+## Own rule scripts
+
+signoff runs the kit's KLayout DRC deck on the drawn cells. The scripts in layout/rules measure
+again what that deck lets through, in the rules bench of signoff/dw_rect.toml and
+signoff/dw_tune.toml, and rows of our own hold each count at 0:
+
+- LU.b, judged on every part of an N+ area, with a tie that has a contact and sits in the
+  substrate.
+- The spacing beside wide metal (M1.e to M5.e, M1.f to M5.f, TM2.bR), without the shielding that
+  hides a gap between two wide lines in the deck's check (Design failures, "Rule scripts").
+- TV1.c and TV1.d: the deck measures a TopVia1's enclosure only from the edges of the metal around
+  it, so it passes a via that lies partly or wholly off its Metal5 or TopMetal1. The script grows
+  each via by the enclosure (0.1 and 0.42 um) and counts those whose grown shape leaves the metal.
+  The deck measures the enclosure of Cont and Via1 to Via4 the same way, and the script does not
+  measure them; a scratch check of the two drawn cells found each of those cuts wholly on both
+  its layers.
+
+The test layouts in tests/rules hold known violations and near misses of each rule.
+
 ## Planted faults
 
 `signoff run` plants each fault of a configuration in a copy of the project and checks that a
@@ -190,6 +209,7 @@ deliberate test bug.
 |---|---|---|---|
 | comparator_flavour | signoff/didwake.toml | the comparator's thick-oxide pMOS in dw_det drawn as thin oxide | the threshold row (the trip fell to 0.52 V at tt in a scratch run) |
 | hold_cap_via | signoff/dw_rect.toml | the stage tile's hold-node via from Metal1 to Metal2 left out of layout/dw_rect.py | LVS (51 nets against 35) |
+| series_cap_vias_metal5, series_cap_vias_topmetal1 | signoff/dw_tune.toml | the series cap's TopVia1 row in layout/dw_tune.py drawn as nine vias centred 2.6 um inside the cap, one wholly off the plate's Metal5 and one partly off the RFX sheet's TopMetal1 | the own rows tv1_c and tv1_d, one via each (layout/rules/via_enclosure.py on a patched copy) |
 | rectifier_tail_well | signoff/didwake.toml | the last tile of layout/dw_rect.py drawn without its isolated well and well tie, so the last diode's bulk is on VSS | model_agreement, since the model keeps the rectifier as designed (18.4% at tt in the clean-clone CI run of 10a4c5d, the transistors reading 0.966 V against the model's 1.144 V) |
 
 The plan named swapped trim bits as the circuit fault. A swap is not caught by the threshold
@@ -248,7 +268,7 @@ no row uses (the diode, charge and held benches).
 | ip/ | one SPICE subcircuit a block, and the top didwake.spice with its wire loads |
 | benches/ | the bench fixture and one ngspice deck a bench |
 | signoff/ | the sign-off configurations (the macro, and dw_rect and dw_tune as drawn cells), the locked limits and the pending list |
-| layout/ | the scripts that draw dw_rect and dw_tune, and our own LU.b and wide-metal rule scripts |
+| layout/ | the scripts that draw dw_rect and dw_tune, and our own LU.b, wide-metal and TopVia1 enclosure rule scripts |
 | model/ | the Python model of the harvester, its bench and block decks, its predictions, and the production trim |
 | trim/ | the configuration of the production trim's transistor runs, outside CI |
 | tests/cases/ | known-answer cases for the trim search, the production trim, the model and the settle reader, and their runners |

@@ -80,6 +80,9 @@ build/gds/dw_tune.gds). It is 307.8 by 120.2 um, 36,993 um2, of which 23% is MIM
   no capacitance and LVS drops them.
 - One TopMetal1 sheet covers the array and reaches the bottom plate of the series cap, so RFX
   is short and wide.
+- The series cap's bottom plate joins the sheet through seven TopVia1, as many as fit where the
+  plate's Metal5 and the sheet overlap with 0.1 um of Metal5 (TV1.c) and 0.42 um of TopMetal1
+  (TV1.d) around each.
 - The switches (18 um and two fingers a unit) sit in the device row below the array. Each
   core column brings one Metal4 line per bit down to them, in the 2 um gap to its right, the
   two lines 1.2 um apart, and each unit reaches its line by a Metal5 tab. The plate tracks in

@@ -505,6 +505,11 @@ run started far below the limiter. The load is now taken at 1.15 V, above the tr
 - The bank deck indexed the result of a one-point AC sweep, which is a scalar, and stopped.
 - A cparasitic in a drawn cell's schematic fails LVS as an ideal element, so the array's load
   can't stand in the schematic as a wire load.
+- The series cap's TopVia1 row was nine vias placed from the cap's corner, not from where the
+  plate's Metal5 and the RFX sheet overlap: one via lay wholly off the Metal5 and one partly off
+  the TopMetal1 (TV1.c, TV1.d). The kit's deck measures enclosure only from the metal's edges
+  around a via and passed both. The row is now sized to the overlap (seven vias), and
+  layout/rules/via_enclosure.py counts TopVia1 against both rules.
 - The drawn bank's plates couple by about 39 fF, and sensitivity at tt fell from 1.371 to
   1.223 V with only the bank drawn. A scratch drawing with two empty tracks between each pair of
   plate tracks (Metal3, beside the devices) cut plate0 to plate1 from 1.93 to 0.53 fF, but
