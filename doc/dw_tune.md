@@ -71,6 +71,8 @@ at ss_cold.
 
 The cell is drawn by `layout/dw_tune.py` with the kit's PCells (`make layout` writes
 build/gds/dw_tune.gds). It is 307.8 by 120.2 um, 36,993 um2, of which 23% is MIM.
+The kit's DRC deck and the own rule scripts (README, "Own rule scripts") find no error in it,
+and LVS matches (`signoff run signoff/dw_tune.toml` on 874a1fd).
 
 - The 15 switched units sit in a 4 by 4 core at 9.6 um pitch. Bit 3 fills the two outer core
   columns and bit 2 is centred on the core; bits 1 and 0 share the two inner columns with bit 2,
