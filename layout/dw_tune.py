@@ -306,9 +306,9 @@ pcell("cmim", {"w": f"{series_size}u", "l": f"{series_size}u"}, series_x, series
 plate_left = series_x - 0.6
 rect("metal5", plate_left, sheet_top - 1.6, series_x + series_size + 0.6, series_y)
 # As many TopVia1 as fit where the plate and the sheet overlap, 0.1 um inside the Metal5
-# (TV1.c) and 0.42 um inside the TopMetal1 (TV1.d), centred in that span.
-via_left, via_right = plate_left + 0.1 + 0.21, sheet_right - 0.42 - 0.21
-topvia1_array((via_left + via_right) / 2, sheet_top - 0.9, int((via_right - via_left) / 0.9 + 1e-9) + 1)
+# (TV1.c) and 0.42 um inside the TopMetal1 (TV1.d), centred in that span: seven.
+first, last = plate_left + 0.1 + 0.21, sheet_right - 0.42 - 0.21
+topvia1_array((first + last) / 2, sheet_top - 0.9, int((last - first) / 0.9) + 1)
 label("topmetal1", "RFIN", series_x + series_size / 2, series_y + series_size / 2)
 
 # Reservoir, two 58 um squares, since one MIM may not exceed 5625 um2

@@ -130,19 +130,21 @@ def topmetal_violations(sheet):
 # TOPVIA1 ENCLOSURE
 # Each via is 0.42 um square at (x, 0). Its enclosure on the metal under test is given side by
 # side (left, bottom, right, top); the other metal encloses it by 1 um.
-def topvia(sheet, cell, x, metal, left, bottom, right, top):
+def via_under_test(sheet, cell, x, metal):
     sheet.box(cell, TOPVIA1, x, 0, x + 0.42, 0.42)
     other = TOPMETAL1 if metal == METALS["M5"] else METALS["M5"]
     sheet.box(cell, other, x - 1, -1, x + 1.42, 1.42)
+
+
+def topvia(sheet, cell, x, metal, left, bottom, right, top):
+    via_under_test(sheet, cell, x, metal)
     sheet.box(cell, metal, x - left, -bottom, x + 0.42 + right, 0.42 + top)
 
 
 def notched(sheet, cell, x, metal, gap):
     # The metal's notch has its corner gap um right of and above the via's top right corner,
     # 0.5 um on every straight side.
-    sheet.box(cell, TOPVIA1, x, 0, x + 0.42, 0.42)
-    other = TOPMETAL1 if metal == METALS["M5"] else METALS["M5"]
-    sheet.box(cell, other, x - 1, -1, x + 1.42, 1.42)
+    via_under_test(sheet, cell, x, metal)
     sheet.box(cell, metal, x - 0.5, -0.5, x + 0.42 + gap, 0.92)
     sheet.box(cell, metal, x + 0.42 + gap, -0.5, x + 0.92, 0.42 + gap)
 
@@ -163,8 +165,7 @@ def topvia_violations(sheet):
     # Metal5: one side 0.095 um, the notch's corner 0.085 um off, and a via wholly off its Metal5
     topvia(sheet, cell, 0, m5, 0.10, 0.10, 0.095, 0.10)
     notched(sheet, cell, 5, m5, 0.06)
-    sheet.box(cell, TOPVIA1, 10, 0, 10.42, 0.42)
-    sheet.box(cell, tm1, 9, -1, 11.42, 1.42)
+    via_under_test(sheet, cell, 10, m5)
     sheet.box(cell, m5, 10.6, -1, 12, 1.42)
 
     # TopMetal1: one side 0.40 um, and a via that sticks out of its TopMetal1 by 0.2 um

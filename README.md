@@ -194,8 +194,8 @@ signoff/dw_tune.toml, and rows of our own hold each count at 0:
   it, so it passes a via that lies partly or wholly off its Metal5 or TopMetal1. The script grows
   each via by the enclosure (0.1 and 0.42 um) and counts those whose grown shape leaves the metal.
   The deck measures the enclosure of Cont and Via1 to Via4 the same way, and the script does not
-  measure them; a scratch check of the two drawn cells found each of those cuts wholly on both
-  its layers.
+  measure them; a scratch check of the two cells as drawn at 874a1fd found each of those cuts
+  wholly on both its layers.
 
 The test layouts in tests/rules hold known violations and near misses of each rule.
 
@@ -209,7 +209,7 @@ deliberate test bug.
 |---|---|---|---|
 | comparator_flavour | signoff/didwake.toml | the comparator's thick-oxide pMOS in dw_det drawn as thin oxide | the threshold row (the trip fell to 0.52 V at tt in a scratch run) |
 | hold_cap_via | signoff/dw_rect.toml | the stage tile's hold-node via from Metal1 to Metal2 left out of layout/dw_rect.py | LVS (51 nets against 35) |
-| series_cap_vias_metal5, series_cap_vias_topmetal1 | signoff/dw_tune.toml | the series cap's TopVia1 row in layout/dw_tune.py drawn as nine vias centred 2.6 um inside the cap, one wholly off the plate's Metal5 and one partly off the RFX sheet's TopMetal1 | the own rows tv1_c and tv1_d, one via each (layout/rules/via_enclosure.py on a patched copy) |
+| series_cap_vias_metal5, series_cap_vias_topmetal1 | signoff/dw_tune.toml | the series cap's TopVia1 row in layout/dw_tune.py drawn as nine vias centred 2.6 um inside the cap, one wholly off the plate's Metal5 and one partly off the RFX sheet's TopMetal1 | the own rows tv1_c and tv1_d, one via each (layout/rules/via_enclosure.py on a copy of 874a1fd with the patch) |
 | rectifier_tail_well | signoff/didwake.toml | the last tile of layout/dw_rect.py drawn without its isolated well and well tie, so the last diode's bulk is on VSS | model_agreement, since the model keeps the rectifier as designed (18.4% at tt in the clean-clone CI run of 10a4c5d, the transistors reading 0.966 V against the model's 1.144 V) |
 
 The plan named swapped trim bits as the circuit fault. A swap is not caught by the threshold
@@ -254,7 +254,12 @@ against 31 to 36 min before it did. At that CPU a 2-core machine would need abou
 the sign-off runs, within its two hours but with little to spare. The clean-clone CI run of
 c400127, on the same circuit and benches, gave the same figures but took 53 min 8 s and 289.0
 core-minutes, with every RF bench about 40% slower (clamp at ss_cold 32 min, sens at ss_cold 24
-min, whole at ss_cold 14 min), and at that CPU a 2-core machine would need about 2 h 25 min. CI
+min, whole at ss_cold 14 min), and at that CPU a 2-core machine would need about 2 h 25 min. The
+clean-clone CI run of 0c30144, whose only change is dw_tune's TopVia1 row and the TopVia1 rule
+script, again gave the same figures but took 80 min 28 s and 429.2 core-minutes (clamp at
+ss_cold 46 min, sens at ss_cold 38 min, whole at ss_cold 17 min), which at that CPU is about
+3 h 35 min on 2 cores; the wake bench at tt, run side by side on the trees of 28b222a and
+0c30144 after it, took 153 and 148 s of CPU, so the change did not slow the benches. CI
 also misses the 30-minute aim: in the run of 042ec56 the spec check took 30.8 min, since the
 eight cores are full for most of it and the clamp bench at ss_cold ends last, and the planted
 faults then take 6.9 min more, because signoff runs them after the spec check and the rectifier
